@@ -12,8 +12,9 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/controller_cosim.sv rtl/controller.sv
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SAVED_BENCHES := driver powerup idle power
+SAVE_FLAGS_driver := --currents pad
 
-.PHONY: all cells rtl saves test pytest signoff sim clean
+.PHONY: all cells rtl saves test pytest signoff sim crossings clean
 
 all: cells rtl saves
 
@@ -38,7 +39,7 @@ saves: $(SAVED_BENCHES:%=build/benches/%_saves.spice)
 build/benches/%_saves.spice: benches/%.sp benches/environment.spice spice/driver_top.spice spice/driver_core.spice $(CELL_NETLISTS) measure/saves.py measure/stress.py
 	@mkdir -p build/benches
 	@: > $@
-	$(PYTHON) -m measure.saves $< $(CELL_NETLISTS) $(KIT_CELLS) > $@.new
+	$(PYTHON) -m measure.saves $< $(CELL_NETLISTS) $(KIT_CELLS) $(SAVE_FLAGS_$*) > $@.new
 	mv $@.new $@
 
 test: all pytest signoff
@@ -51,6 +52,11 @@ signoff: all
 
 sim: all
 	signoff sim signoff/jarrah.toml driver --corner $(CORNER) --at vdd=$(VDD) --at vddio=$(VDDIO) --at temp=$(TEMP)
+
+# every crossing of the ranges on the driver bench and each block's shortest bench; writes doc/crossings.rst
+JOBS ?= 4
+crossings: all
+	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -3,13 +3,15 @@ import sys
 from pathlib import Path
 
 from measure.raw import read_raw
-from measure.stress import stress_of_run
-from measure.waves import MeasurementError, bit_errors, crossings, delays, slews
+from measure.stress import LIMIT, current_probe, flatten, output_switches, run_files, stress_of_run
+from measure.waves import (MeasurementError, bit_errors, crossings, delays, overlap_charge,
+                           peak_rise_rate, slews)
 
 DATA_START = 1.5e-6
 BIT = 20e-9
 LATENCY = 12e-9
 GUARD = 0.5e-9
+EDGE_WINDOW = 15e-9
 LOW_BOUNDARY = 3.14
 HIGH_BOUNDARY = 3.45
 
@@ -66,6 +68,38 @@ def figures(waves, vdd, vddio):
     return found
 
 
+def stack_currents(waves, folder):
+    """Summed magnitudes of the pull-up and the pull-down switches' drain currents."""
+    deck, extra = run_files(folder)
+    pull_up, pull_down = output_switches(flatten(deck, extra), "pad")
+    if not pull_up or not pull_down:
+        raise MeasurementError("no output stacks found on pad")
+    total = []
+    for side in (pull_up, pull_down):
+        total.append(sum(abs(waves[current_probe(device)]) for device in side))
+    return total
+
+
+def edge_currents(waves, pull_up, pull_down, vdd):
+    """Per DIN edge: direction, time, overlap charge (C), VDDIO and VSS peak rise rates (A/s)."""
+    time = waves.time
+    supply_io = -waves["i(vddio)"]
+    supply_ground = waves["i(vss)"]
+    rows = []
+    for direction in ("rise", "fall"):
+        for start in crossings(time, waves["din"], vdd / 2, direction):
+            if start < DATA_START or start + EDGE_WINDOW > time[-1]:
+                continue
+            stop = start + EDGE_WINDOW
+            rows.append((direction, start,
+                         overlap_charge(time, pull_up, pull_down, start, stop),
+                         peak_rise_rate(time, supply_io, start, stop),
+                         peak_rise_rate(time, supply_ground, start, stop)))
+    if not rows:
+        raise MeasurementError("no DIN edge inside the data record")
+    return sorted(rows, key=lambda row: row[1])
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -74,9 +108,22 @@ def main():
     for name, value in figures(waves, vdd, vddio):
         print(f"{name} = {value:.4g}")
 
+    pull_up, pull_down = stack_currents(waves, folder)
+    rows = edge_currents(waves, pull_up, pull_down, vdd)
+    for direction, start, charge, rate_io, rate_ground in rows:
+        print(f"edge {direction} at {start * 1e9:.1f} ns: overlap {charge * 1e12:.3f} pC, "
+              f"VDDIO rise {rate_io * 1e-6:.1f} mA/ns, VSS rise {rate_ground * 1e-6:.1f} mA/ns",
+              file=sys.stderr)
+    for direction in ("rise", "fall"):
+        chosen = [row for row in rows if row[0] == direction]
+        print(f"overlap_{direction} = {max(row[2] for row in chosen) * 1e12:.4g}")
+    print(f"vddio_current_rate = {max(row[3] for row in rows) * 1e-6:.4g}")
+    print(f"vss_current_rate = {max(row[4] for row in rows) * 1e-6:.4g}")
+
     report = stress_of_run(folder, folder / "driver.raw")
     print(f"stress = {report.worst.value:.4g}")
-    print(f"stress device {report.worst.device} {report.worst.pair} at {report.worst.time * 1e9:.1f} ns", file=sys.stderr)
+    for line in report.log_lines(LIMIT):
+        print(f"stress: {line}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,9 @@ jarrah-drive driver: calibration, then 127 bits of PRBS7 at 50 Mb/s into 20 pF
 .include environment.spice
 .include ../build/benches/driver_saves.spice
 .save v(pad) v(din) v(rst_n) v(done) v(ncode0) v(ncode1) v(ncode2) v(pcode0) v(pcode1) v(pcode2)
-.save v(xtop.above_low_boundary) v(xtop.above_high_boundary)
+.save v(xtop.above_low_boundary) v(xtop.above_high_boundary) i(vddio) i(vss)
+
+.param clock_pulses=0
 
 * supplies and reset release at 100 ns
 vdd vdd 0 {vdd}
@@ -38,7 +40,6 @@ vdata data_source 0 pwl(
 + 3900.1n {vdd}
 + )
 
-.options interp
 .tran 50p 4100n
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * bench around driver_top: clock, reference, data buffer on its own supply, and pad load
-vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n {clock_pulses})
 rclock clock_source clk 100
 rreset reset_source rst_n 1k
 vref_source vref_source 0 1.5

@@ -1,9 +1,12 @@
-jarrah-drive idle current: calibration, then the pad held high and held low
+jarrah-drive idle current: calibration, then the pad held high and held low for 120 us each
 .include ../spice/driver_top.spice
 .include ../spice/driver_core.spice
 .include environment.spice
 .include ../build/benches/idle_saves.spice
 .save v(pad) i(vdd) i(vddio)
+
+* the clock stops after calibration, since its edges only hold the solver's step short
+.param clock_pulses=150
 
 * supplies and reset release at 100 ns
 vdd vdd 0 {vdd}
@@ -11,11 +14,10 @@ vddio vddio 0 {vddio}
 vss vss 0 0
 vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
 
-* data high from 1.6 us, low from 4.6 us
-vdata data_source 0 pwl(0 0 1600n 0 1600.1n {vdd} 4600n {vdd} 4600.1n 0)
+* data high from 4 us, low from 124 us
+vdata data_source 0 pwl(0 0 4u 0 4.0001u {vdd} 124u {vdd} 124.0001u 0)
 
-.options interp
-.tran 100p 7600n
+.tran 10n 244u
 .control
 set num_threads=1
 run

@@ -5,6 +5,8 @@ jarrah-drive average power: calibration, then a 25 MHz square wave into 20 pF
 .include ../build/benches/power_saves.spice
 .save v(pad) i(vdd) i(vddio)
 
+.param clock_pulses=0
+
 * supplies and reset release at 100 ns
 vdd vdd 0 {vdd}
 vddio vddio 0 {vddio}
@@ -14,7 +16,6 @@ vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
 * 25 MHz from 1.6 us; ten periods are averaged from 1.68 us
 vdata data_source 0 pulse(0 {vdd} 1600n 100p 100p 19.9n 40n)
 
-.options interp
 .tran 50p 2100n
 .control
 set num_threads=1

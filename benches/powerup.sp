@@ -5,6 +5,8 @@ jarrah-drive power-up: 10 us supply ramps in either order, reset held, pad at hi
 .include ../build/benches/powerup_saves.spice
 .save v(pad)
 
+.param clock_pulses=0
+
 .param vddio_first=1
 .param vddio_start={vddio_first ? 1u : 13u}
 .param vdd_start={vddio_first ? 13u : 1u}
@@ -16,7 +18,6 @@ vss vss 0 0
 vreset reset_source 0 0
 vdata data_source 0 0
 
-.options interp
 .tran 1n 40u
 .control
 set num_threads=1

@@ -12,6 +12,7 @@ KIT_PREFIX = "sky130_fd_pr__"
 GROUND = {"0", "gnd"}
 PAIRS = ("vgs", "vgd", "vgb", "vds")
 MAX_DEPTH = 64
+LIMIT = 2.2
 
 
 class NetlistError(Exception):
@@ -26,6 +27,7 @@ class Device:
     gate: str
     source: str
     bulk: str
+    cell: str = field(default="", compare=False)
 
 
 @dataclass
@@ -40,6 +42,35 @@ class Worst:
 class StressReport:
     worst: Worst
     pairs: dict
+    devices: dict = field(default_factory=dict)
+    cells: dict = field(default_factory=dict)
+
+    def above(self, limit):
+        """Every device whose worst terminal voltage exceeds limit, largest first."""
+        found = [worst for worst in self.devices.values() if worst.value > limit]
+        return sorted(found, key=lambda worst: (-worst.value, worst.device))
+
+    def by_block(self):
+        """The worst device under each instance of a subcircuit, by instance path."""
+        blocks = {}
+        for worst in self.devices.values():
+            block = worst.device.rpartition(".")[0] or "top"
+            if block not in blocks or worst.value > blocks[block].value:
+                blocks[block] = worst
+        return dict(sorted(blocks.items()))
+
+    def log_lines(self, limit):
+        lines = [f"worst device {self.worst.device} in {self.cells.get(self.worst.device) or 'top'}, "
+                 f"{self.worst.pair} {self.worst.value:.4f} V at {self.worst.time * 1e9:.3f} ns"]
+        over = self.above(limit)
+        lines.append(f"devices above {limit:g} V: {len(over)}")
+        lines += [f"  over {worst.device} {worst.pair} {worst.value:.4f} V at {worst.time * 1e9:.3f} ns"
+                  for worst in over]
+        lines += [f"  block {block} ({self.cells.get(worst.device) or 'top'}) worst "
+                  f"{worst.device.rpartition('.')[2]} {worst.pair} "
+                  f"{worst.value:.4f} V at {worst.time * 1e9:.3f} ns"
+                  for block, worst in self.by_block().items()]
+        return lines
 
 
 @dataclass
@@ -286,7 +317,7 @@ def flatten(deck, extra_files=()):
             return node
         return prefix + node
 
-    def expand(scope, prefix, mapping, depth):
+    def expand(scope, prefix, mapping, depth, cell=""):
         if depth > MAX_DEPTH:
             raise NetlistError(f"hierarchy deeper than {MAX_DEPTH} at {prefix}")
         for name, nodes, model in scope.instances:
@@ -295,7 +326,7 @@ def flatten(deck, extra_files=()):
             if model.startswith(TRANSISTOR_PREFIXES):
                 if len(nodes) != 4:
                     raise NetlistError(f"{full_name}: {model} needs 4 nodes, has {len(nodes)}")
-                devices.append(Device(full_name, model, *nodes))
+                devices.append(Device(full_name, model, *nodes, cell=cell))
                 continue
             if model.startswith(KIT_PREFIX):
                 continue
@@ -306,7 +337,8 @@ def flatten(deck, extra_files=()):
                 raise NetlistError(
                     f"{full_name}: {model} has {len(definition.ports)} ports, "
                     f"the instance gives {len(nodes)} nodes")
-            expand(definition, full_name + ".", dict(zip(definition.ports, nodes)), depth + 1)
+            expand(definition, full_name + ".", dict(zip(definition.ports, nodes)), depth + 1,
+                   definition.name)
 
     expand(top, "", {}, 0)
     return devices
@@ -353,6 +385,7 @@ def stress(devices, waves):
         return cache[node]
 
     pairs = {pair: Worst(pair, -1.0, "", 0.0) for pair in PAIRS}
+    per_device = {}
     for device in devices:
         drain, gate, source, bulk = (voltage(node) for node in
                                      (device.drain, device.gate, device.source, device.bulk))
@@ -360,14 +393,18 @@ def stress(devices, waves):
                                  ("vgb", gate - bulk), ("vds", drain - source)):
             magnitude = np.abs(difference)
             index = int(np.argmax(magnitude))
-            if magnitude[index] > pairs[pair].value:
-                pairs[pair] = Worst(pair, float(magnitude[index]), device.name, float(time[index]))
+            found = Worst(pair, float(magnitude[index]), device.name, float(time[index]))
+            if found.value > pairs[pair].value:
+                pairs[pair] = found
+            if device.name not in per_device or found.value > per_device[device.name].value:
+                per_device[device.name] = found
 
     worst = pairs[PAIRS[0]]
     for pair in PAIRS[1:]:
         if pairs[pair].value > worst.value:
             worst = pairs[pair]
-    return StressReport(worst=worst, pairs=pairs)
+    return StressReport(worst=worst, pairs=pairs, devices=per_device,
+                        cells={device.name: device.cell for device in devices})
 
 
 def stress_of_run(run, raw_path):
@@ -382,6 +419,8 @@ def main(argv=None):
     parser.add_argument("run", help="signoff run folder (run.sp and cells.spice) or a deck")
     parser.add_argument("raw", help="ngspice raw file of that run")
     parser.add_argument("--name", default="stress", help="figure name to print (default: stress)")
+    parser.add_argument("--limit", type=float, default=LIMIT,
+                        help=f"list every device above this voltage (default: {LIMIT:g})")
     arguments = parser.parse_args(argv)
     try:
         report = stress_of_run(arguments.run, arguments.raw)
@@ -391,10 +430,42 @@ def main(argv=None):
     print(f"{arguments.name} = {report.worst.value:.6g}")
     for pair in PAIRS:
         print(f"{arguments.name}_{pair} = {report.pairs[pair].value:.6g}")
-    worst = report.worst
-    print(f"worst device {worst.device}, {worst.pair} at {worst.time:.6g} s")
+    for line in report.log_lines(arguments.limit):
+        print(line)
     return 0
 
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def output_switches(devices, pad):
+    """Switched devices of the stacks on pad, as (pull-up, pull-down) lists.
+
+    A cascode has a channel terminal on pad; its switch is a device of the same
+    type whose channel meets the cascode's other terminal, away from pad. Keepers
+    on the middle node are of the other type and are left out.
+    """
+    def kind(device):
+        return "p" if "pfet" in device.model else "n"
+
+    pull_up, pull_down = [], []
+    for cascode in devices:
+        if pad not in (cascode.drain, cascode.source):
+            continue
+        middle = cascode.source if cascode.drain == pad else cascode.drain
+        if middle == "0":
+            continue
+        for device in devices:
+            if device is cascode or kind(device) != kind(cascode):
+                continue
+            side = pull_up if kind(device) == "p" else pull_down
+            if (middle in (device.drain, device.source) and pad not in (device.drain, device.source)
+                    and device not in side):
+                side.append(device)
+    return pull_up, pull_down
+
+
+def current_probe(device):
+    """ngspice name of the drain current of a kit transistor instanced as a subcircuit."""
+    return f"@m.{device.name}.m{device.model}[id]"

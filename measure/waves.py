@@ -161,3 +161,38 @@ def average(time, values, start, stop):
     v = np.concatenate(([np.interp(start, time, values)], values[inside],
                         [np.interp(stop, time, values)]))
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def peak_rise_rate(time, current, start, stop, span=100e-12, step=5e-12):
+    """Largest rise of current over any span inside start..stop, in A/s.
+
+    The current is resampled on a uniform grid of the given step, so that the
+    solver's uneven time points weigh alike. Only rises count: pass the
+    magnitude that grows on the edge (a supply's current enters its source's
+    + node as a negative number).
+    """
+    time, current = _arrays(time, current)
+    if not stop - start > span or span <= 0 or step <= 0 or step > span:
+        raise ValueError("the window must be longer than the span, and the step within the span")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(
+            f"window {start:.6g} to {stop:.6g} s is outside the record "
+            f"{time[0]:.6g} to {time[-1]:.6g} s")
+    grid = np.arange(start, stop + step / 2, step)
+    resampled = np.interp(grid, time, current)
+    lag = int(round(span / step))
+    return float(np.max(resampled[lag:] - resampled[:-lag]) / (lag * step))
+
+
+def overlap_charge(time, pull_up, pull_down, start, stop):
+    """Charge that flows through both stacks at once over start..stop, in C.
+
+    pull_up and pull_down are the magnitudes of the two stacks' currents; at each
+    instant the smaller of them passes straight from one supply to the other.
+    """
+    time, pull_up = _arrays(time, pull_up)
+    time, pull_down = _arrays(time, pull_down)
+    if not stop > start:
+        raise ValueError("stop must be after start")
+    both = np.minimum(np.abs(pull_up), np.abs(pull_down))
+    return average(time, both, start, stop) * (stop - start)

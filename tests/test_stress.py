@@ -5,7 +5,7 @@ import pytest
 
 from measure.raw import Waveforms, read_raw
 from measure.saves import save_lines, save_nodes
-from measure.stress import Device, NetlistError, flatten, stress
+from measure.stress import Device, NetlistError, current_probe, flatten, output_switches, stress
 
 CASES = Path(__file__).parent / "cases"
 
@@ -83,3 +83,34 @@ def test_save_list():
     assert lines[0].startswith(".save v(mid)")
     assert all(line.startswith("+ ") for line in lines[1:])
     assert " ".join(lines).count("v(") == len(nodes)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_devices_above_limit_and_block_worst(reverse):
+    devices = [Device("xcore.xa.xm1", "sky130_fd_pr__nfet_01v8", "d1", "g", "s", "0", cell="shifter"),
+               Device("xcore.xa.xm2", "sky130_fd_pr__nfet_01v8", "d2", "g", "s", "0", cell="shifter"),
+               Device("xring.xm1", "sky130_fd_pr__pfet_01v8", "d3", "g", "s", "0", cell="ring")]
+    waves = _waves(g=[0, 0, 0], s=[0, 0, 0], d1=[0, 2.25, 0], d2=[0, 0, 2.31], d3=[1.9, 0, 0])
+    if reverse:
+        devices.reverse()
+    report = stress(devices, waves)
+    over = report.above(2.2)
+    assert [worst.device for worst in over] == ["xcore.xa.xm2", "xcore.xa.xm1"]
+    assert over[0].value == pytest.approx(2.31)
+    assert over[0].time == pytest.approx(2e-9)
+    blocks = report.by_block()
+    assert set(blocks) == {"xcore.xa", "xring"}
+    assert blocks["xcore.xa"].device == "xcore.xa.xm2"
+    assert blocks["xring"].value == pytest.approx(1.9)
+    lines = report.log_lines(2.2)
+    assert lines[0].startswith("worst device xcore.xa.xm2 in shifter, vgd 2.3100 V")
+    assert "devices above 2.2 V: 2" in lines
+    assert not report.above(2.4)
+
+
+def test_output_switches_leave_keepers_out():
+    pull_up, pull_down = output_switches(flatten(CASES / "stacks.sp"), "pad")
+    assert [device.name for device in pull_up] == ["xa.xm1", "xb.xm1"]
+    assert [device.name for device in pull_down] == ["xa.xm4", "xb.xm4"]
+    assert current_probe(pull_up[0]) == "@m.xa.xm1.msky130_fd_pr__pfet_01v8_lvt[id]"
+    assert output_switches(flatten(CASES / "stacks.sp"), "other") == ([], [])

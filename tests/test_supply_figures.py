@@ -26,15 +26,29 @@ def supplies(time, vdd_current, vddio_current):
 
 
 def test_idle_current_sign_sum_and_windows():
-    time = np.linspace(0, 7.6e-6, 7601)
+    time = np.linspace(0, 244e-6, 24401)
     # pad high draws 2 uA from VDD and 1 uA from VDDIO, pad low 0.5 and 4 uA
-    high = time < 4.6e-6
+    high = time < 124e-6
     waves = supplies(time, np.where(high, -2e-6, -0.5e-6), np.where(high, -1e-6, -4e-6))
-    assert idle.currents(waves) == pytest.approx({"high": 3.0, "low": 4.5})
+    found = idle.currents(waves)
+    assert found["high"] == pytest.approx((3.0, 3.0))
+    assert found["low"] == pytest.approx((4.5, 4.5))
+
+
+def test_idle_windows_see_a_settling_tap():
+    time = np.linspace(0, 244e-6, 24401)
+    # VDDIO current decays from 6 uA towards 4 uA with a 20 us time constant after the edge at 124 us
+    after = np.clip(time - 124e-6, 0, None)
+    vddio = np.where(time < 124e-6, -1e-6, -(4e-6 + 2e-6 * np.exp(-after / 20e-6)))
+    early, late = idle.currents(supplies(time, np.zeros_like(time), vddio))["low"]
+    assert early > late > 4.0
+    assert idle.window_change(early, late) == pytest.approx((early - late) / late * 100)
+    assert idle.window_change(4.0, 4.08) == pytest.approx(1.961, rel=1e-3)
+    assert idle.window_change(4.08, 4.0) == pytest.approx(2.0)
 
 
 def test_idle_current_needs_the_whole_record():
-    time = np.linspace(0, 5e-6, 101)
+    time = np.linspace(0, 120e-6, 101)
     with pytest.raises(MeasurementError):
         idle.currents(supplies(time, -np.ones_like(time), -np.ones_like(time)))
 

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from measure.raw import read_raw
-from measure.waves import MeasurementError, average, bit_errors, crossings, delays, slews
+from measure.waves import (MeasurementError, average, bit_errors, crossings, delays, overlap_charge,
+                           peak_rise_rate, slews)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -123,3 +124,35 @@ def test_supply_current_keeps_its_sign(edges):
 def test_average_window_outside_record(edges):
     with pytest.raises(MeasurementError):
         average(edges.time, edges["i(vddio)"], 0.0, 25e-9)
+
+
+def test_peak_rise_rate_of_a_ramp():
+    # 0 to 20 mA in 1 ns is 20 mA/ns; a 10 mA step down must not count
+    time = np.array([0, 1, 2, 3, 3.001, 5]) * 1e-9
+    current = np.array([0, 0, 20e-3, 20e-3, 10e-3, 10e-3])
+    assert peak_rise_rate(time, current, 0.0, 5e-9) == pytest.approx(20e-3 / 1e-9, rel=1e-6)
+    assert peak_rise_rate(time, -current, 0.0, 5e-9) == pytest.approx(10e-3 / 0.1e-9, rel=1e-2)
+
+
+def test_peak_rise_rate_resolves_a_short_rise():
+    # 10 mA in 50 ps gives 10 mA over the 100 ps span, 100 mA/ns, not 200
+    time = np.array([0, 1, 1.05, 3]) * 1e-9
+    current = np.array([0, 0, 10e-3, 10e-3])
+    assert peak_rise_rate(time, current, 0.0, 3e-9) == pytest.approx(10e-3 / 100e-12, rel=1e-6)
+
+
+def test_peak_rise_rate_refuses_a_window_outside():
+    time = np.array([0.0, 1e-9])
+    with pytest.raises(MeasurementError):
+        peak_rise_rate(time, time, 0.0, 2e-9)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_overlap_charge_takes_the_smaller_current(swap):
+    # both stacks carry 2 mA together for 1 ns, then only one of them carries 5 mA
+    time = np.array([0, 1, 2, 3]) * 1e-9
+    up = np.array([2e-3, 2e-3, 0.0, 0.0])
+    down = np.array([2e-3, 2e-3, 5e-3, 5e-3])
+    if swap:
+        up, down = down, up
+    assert overlap_charge(time, up, -down, 0.0, 3e-9) == pytest.approx(2e-12 + 1e-12, rel=1e-6)

@@ -1,0 +1,205 @@
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "benches/crossings.toml"
+LIMITS = ("signoff/jarrah.limits.toml", "signoff/jarrah.toml")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+# the shortest bench of each block, and the whole driver
+BENCHES = ("driver", "core_stress", "det_ring", "det_stress")
+
+# process, VDD, VDDIO and temperature at the crossings of the specification's ranges that the
+# five corners do not reach; the passive crossings are corners of benches/crossings.toml
+CASES = [
+    ("slow_cold_low", "ss", 1.62, 3.0, 0),
+    ("slow_cold_vdd_high", "ss", 1.98, 3.0, 0),
+    ("slow_hot_vdd_high", "ss", 1.98, 3.0, 70),
+    ("fast_hot_vdd_low_io_high", "ff", 1.62, 3.6, 70),
+    ("fast_hot_vdd_low_io_low", "ff", 1.62, 3.0, 70),
+    ("sf_vdd_low_cold", "sf", 1.62, 3.0, 0),
+    ("sf_vdd_low_hot", "sf", 1.62, 3.0, 70),
+    ("sf_vdd_high_cold", "sf", 1.98, 3.0, 0),
+    ("sf_vdd_high_hot", "sf", 1.98, 3.0, 70),
+    ("fs_vdd_low_cold", "fs", 1.62, 3.6, 0),
+    ("fs_vdd_low_hot", "fs", 1.62, 3.6, 70),
+    ("fs_vdd_high_cold", "fs", 1.98, 3.6, 0),
+    ("fs_vdd_high_hot", "fs", 1.98, 3.6, 70),
+    ("typical_vdd_low_io_high_hot", "tt", 1.62, 3.6, 70),
+    ("typical_vdd_high_io_low_cold", "tt", 1.98, 3.0, 0),
+    ("slow_below_low_boundary", "ss", 1.62, 3.10, 0),
+    ("slow_above_low_boundary", "ss", 1.62, 3.18, 0),
+    ("slow_below_high_boundary", "ss", 1.62, 3.41, 0),
+    ("slow_above_high_boundary", "ss", 1.62, 3.49, 0),
+    ("fast_below_low_boundary", "ff", 1.98, 3.10, 0),
+    ("fast_above_low_boundary", "ff", 1.98, 3.18, 0),
+    ("fast_below_high_boundary", "ff", 1.98, 3.41, 0),
+    ("fast_above_high_boundary", "ff", 1.98, 3.49, 0),
+    ("slow_passives_low", "ss_passives_low", None, None, None),
+    ("fast_passives_high", "ff_passives_high", None, None, None),
+]
+
+
+@dataclass
+class Row:
+    name: str
+    bench: str
+    figure: str
+    minimum: float = None
+    maximum: float = None
+    stretch: bool = False
+
+
+@dataclass
+class Result:
+    case: str
+    bench: str
+    figures: dict = field(default_factory=dict)
+    error: str = ""
+
+
+def rows():
+    found = []
+    for path in LIMITS:
+        with open(ROOT / path, "rb") as handle:
+            table = tomllib.load(handle)
+        for spec in table.get("spec", []):
+            if spec.get("samples") or spec.get("corners"):
+                continue
+            bench, _, figure = spec["figure"].partition(".")
+            found.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"),
+                             spec.get("stretch", False)))
+    return found
+
+
+def figures_of(folder):
+    """Every 'name = number' line that the deck and its post script printed."""
+    found = {}
+    logs = sorted(folder.rglob("run.log")) + sorted(folder.rglob("post.log"))
+    if not logs:
+        raise RuntimeError(f"no run.log under {folder}")
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def run(case, bench, out):
+    name, corner, vdd, vddio, temp = case
+    folder = out / name / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", "1"]
+    conditions = [f"{key}={value}" for key, value in (("vdd", vdd), ("vddio", vddio), ("temp", temp))
+                  if value is not None]
+    if conditions:
+        command += ["--at", ",".join(conditions)]
+    result = Result(name, bench)
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out / name).mkdir(parents=True, exist_ok=True)
+    (out / name / f"{bench}.log").write_text(completed.stdout + completed.stderr)
+    if completed.returncode != 0:
+        result.error = f"signoff sim exited {completed.returncode}"
+        return result
+    try:
+        result.figures = figures_of(folder)
+    except RuntimeError as error:
+        result.error = str(error)
+    return result
+
+
+def verdict(row, values):
+    if not values:
+        return "not printed"
+    low, high = min(values), max(values)
+    if row.minimum is not None and low < row.minimum:
+        return f"missed ({low:.4g})"
+    if row.maximum is not None and high > row.maximum:
+        return f"missed ({high:.4g})"
+    return "met"
+
+
+def shown(values):
+    if not values:
+        return "-"
+    low, high = min(values), max(values)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+
+
+def record(results, path):
+    judged = rows()
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "Generated by ``make crossings`` (benches/crossings.py); every figure is from the schematic.",
+        "Each case runs the driver bench and the shortest bench of each block at one crossing of the",
+        "specification's ranges that the five corners do not reach. The verdict applies each row of the",
+        "configuration whose bench printed the figure, stretch rows included.",
+        "",
+    ]
+    misses = []
+    for case in CASES:
+        name, corner, vdd, vddio, temp = case
+        where = corner if vdd is None else f"{corner}, VDD {vdd} V, VDDIO {vddio} V, {temp} C"
+        lines += [name, "-" * len(name), "", f"Conditions: {where}.", "",
+                  ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Figure",
+                  "     - Value", "     - Row", ""]
+        for result in (item for item in results if item.case == name):
+            if result.error:
+                lines += [f"   * - {result.bench}", "     - run", "     - failed", f"     - {result.error}"]
+                misses.append((name, result.bench, "run", result.error))
+                continue
+            for figure in sorted(result.figures):
+                values = result.figures[figure]
+                judged_by = [row for row in judged if row.bench == result.bench and row.figure == figure]
+                verdicts = [f"{row.name} {verdict(row, values)}" for row in judged_by]
+                lines += [f"   * - {result.bench}", f"     - {figure}", f"     - {shown(values)}",
+                          f"     - {'; '.join(verdicts) or '-'}"]
+                misses += [(name, result.bench, row.name, verdict(row, values)) for row in judged_by
+                           if verdict(row, values) != "met" and not row.stretch]
+        lines.append("")
+    lines += ["Misses", "------", ""]
+    if misses:
+        lines += [f"- {case}, {bench}: {row} {text}" for case, bench, row, text in misses]
+    else:
+        lines.append("No binding row was missed.")
+    path.write_text("\n".join(lines) + "\n")
+    return misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/crossings.py")
+    parser.add_argument("--jobs", type=int, default=4, help="runs at once, one thread each")
+    parser.add_argument("--out", default="build/crossings", help="run folders")
+    parser.add_argument("--record", default="doc/crossings.rst", help="the record to write")
+    parser.add_argument("--only", nargs="+", metavar="CASE", help="some cases only")
+    parser.add_argument("--benches", nargs="+", default=list(BENCHES), metavar="BENCH")
+    arguments = parser.parse_args(argv)
+
+    global CASES
+    if arguments.only:
+        unknown = set(arguments.only) - {case[0] for case in CASES}
+        if unknown:
+            parser.error(f"unknown cases: {', '.join(sorted(unknown))}")
+        CASES = [case for case in CASES if case[0] in arguments.only]
+    out = ROOT / arguments.out
+    jobs = [(case, bench) for case in CASES for bench in arguments.benches]
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(lambda job: run(job[0], job[1], out), jobs))
+    misses = record(results, ROOT / arguments.record)
+    for case, bench, row, text in misses:
+        print(f"{case} {bench}: {row} {text}")
+    failed = [result for result in results if result.error]
+    print(f"{len(jobs) - len(failed)} runs completed, {len(failed)} failed; {len(misses)} misses")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -97,3 +97,22 @@ def test_no_done_fails():
     waves["v(done)"] = np.zeros_like(TIME)
     with pytest.raises(MeasurementError):
         driver.figures(waves, VDD, VDDIO)
+
+
+def test_edge_currents_per_edge():
+    waves = bench((0.8, 0.8), (0.8, 0.8))
+    # both stacks carry 1 mA together for 2 ns after the first falling DIN edge; the VSS current
+    # ramps to 20 mA over 1 ns on that edge and VDDIO's to 10 mA over 1 ns on the first rise
+    fall = START + BIT
+    pull_up = pwl([(0, 0), (fall, 1e-3), (fall + 2e-9, 1e-3), (fall + 2.001e-9, 0), (TIME[-1], 0)])
+    pull_down = pwl([(0, 0), (fall, 5e-3), (fall + 4e-9, 5e-3), (fall + 4.001e-9, 0), (TIME[-1], 0)])
+    waves["i(vss)"] = pwl([(0, 0), (fall + 1e-9, 0), (fall + 2e-9, 20e-3), (TIME[-1], 20e-3)])
+    waves["i(vddio)"] = -pwl([(0, 0), (START + 1e-9, 0), (START + 2e-9, 10e-3), (TIME[-1], 10e-3)])
+    rows = driver.edge_currents(waves, pull_up, pull_down, VDD)
+    assert [row[0] for row in rows] == ["rise", "fall", "rise", "fall"]
+    direction, start, charge, rate_io, rate_ground = rows[1]
+    assert start == pytest.approx(fall + 0.05e-9, abs=1e-11)
+    assert charge == pytest.approx(1e-3 * 2e-9, rel=0.05)
+    assert rate_ground == pytest.approx(20e-3 / 1e-9, rel=1e-3)
+    assert rows[0][3] == pytest.approx(10e-3 / 1e-9, rel=1e-3)
+    assert rows[2][2] == pytest.approx(0, abs=1e-18)

@@ -7,7 +7,7 @@ from measure.stress import LIMIT, current_probe, flatten, output_switches, run_f
 from measure.waves import (MeasurementError, bit_errors, crossings, delays, overlap_charge,
                            peak_rise_rate, slews)
 
-DATA_START = 1.5e-6
+DATA_START = 2.1e-6
 BIT = 20e-9
 LATENCY = 12e-9
 GUARD = 0.5e-9

@@ -4,7 +4,7 @@ from pathlib import Path
 from measure.raw import read_raw
 from measure.waves import average
 
-START = 1.68e-6
+START = 2.28e-6
 STOP = START + 10 * 40e-9
 
 

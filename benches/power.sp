@@ -13,10 +13,10 @@ vddio vddio 0 {vddio}
 vss vss 0 0
 vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
 
-* 25 MHz from 1.6 us; ten periods are averaged from 1.68 us
-vdata data_source 0 pulse(0 {vdd} 1600n 100p 100p 19.9n 40n)
+* 25 MHz from 2.2 us, after the longest calibration allowed; ten periods are averaged from 2.28 us
+vdata data_source 0 pulse(0 {vdd} 2200n 100p 100p 19.9n 40n)
 
-.tran 50p 2100n
+.tran 50p 2700n
 .control
 set num_threads=1
 run

@@ -54,7 +54,7 @@ def test_idle_current_needs_the_whole_record():
 
 
 def test_power_weights_each_supply_by_its_own_voltage():
-    time = np.linspace(0, 2.1e-6, 2101)
+    time = np.linspace(0, 2.7e-6, 2701)
     # 1 mA from VDD at 1.8 V and 2 mA from VDDIO at 3.3 V is 8.4 mW; swapping the currents gives 6.9 mW
     assert power.average_power(supplies(time, np.full_like(time, -1e-3), np.full_like(time, -2e-3)), 1.8, 3.3) == pytest.approx(8.4)
     assert power.average_power(supplies(time, np.full_like(time, -2e-3), np.full_like(time, -1e-3)), 1.8, 3.3) == pytest.approx(6.9)

@@ -11,8 +11,9 @@ class RawFileError(Exception):
 class Waveforms(dict):
     """Vectors of one plot by lower-case ngspice name, with the scale in ``time``.
 
-    ``wave["x1.n"]`` and ``wave["v(x1.n)"]`` both find ``v(x1.n)``, and a branch
-    current is found as ``i(vdd)`` or ``vdd#branch``.
+    ``wave["x1.n"]`` and ``wave["v(x1.n)"]`` both find ``v(x1.n)``, a branch
+    current is found as ``i(vdd)`` or ``vdd#branch``, and a device current that
+    ngspice writes as ``i(@m.x1[id])`` is found as ``@m.x1[id]`` too.
     """
 
     def __init__(self, vectors, scale, plotname, path):
@@ -36,6 +37,8 @@ class Waveforms(dict):
                 candidates.append(inner + "#branch")
         elif name.endswith("#branch"):
             candidates.append("i(" + name[: -len("#branch")] + ")")
+        elif name.startswith("@"):
+            candidates.append("i(" + name + ")")
         else:
             candidates.append("v(" + name + ")")
         for candidate in candidates:

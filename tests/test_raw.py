@@ -83,3 +83,12 @@ def test_trailing_bytes_fail(rc_step, tmp_path):
     longer.write_bytes(data + b"\x00" * 16)
     with pytest.raises(RawFileError, match="unexpected bytes"):
         read_raw(longer)
+
+
+def test_device_current_found_without_its_wrapper():
+    waves = read_raw(CASES / "edges.raw.txt")
+    current = waves["i(vddio)"]
+    waves = type(waves)({"time": waves.time, "i(@m.x1.xm1.msky130_fd_pr__nfet_01v8[id])": current},
+                        "time", waves.plotname, waves.path)
+    assert waves["@m.x1.xm1.msky130_fd_pr__nfet_01v8[id]"] is current
+    assert "@m.x1.xm2.msky130_fd_pr__nfet_01v8[id]" not in waves

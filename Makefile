@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := rtl/controller_cosim.sv rtl/controller.sv
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-SAVED_BENCHES := driver powerup idle power
+SAVED_BENCHES := driver powerup idle power core_stress core_powerup
 SAVE_FLAGS_driver := --currents pad
 
 .PHONY: all cells rtl saves test pytest signoff sim crossings clean
@@ -40,6 +40,12 @@ build/benches/%_saves.spice: benches/%.sp benches/environment.spice spice/driver
 	@mkdir -p build/benches
 	@: > $@
 	$(PYTHON) -m measure.saves $< $(CELL_NETLISTS) $(KIT_CELLS) $(SAVE_FLAGS_$*) > $@.new
+	mv $@.new $@
+
+build/benches/%_saves.spice: benches/blocks/%.sp spice/driver_core.spice $(CELL_NETLISTS) measure/saves.py measure/stress.py
+	@mkdir -p build/benches
+	@: > $@
+	$(PYTHON) -m measure.saves $< $(CELL_NETLISTS) $(KIT_CELLS) > $@.new
 	mv $@.new $@
 
 test: all pytest signoff

@@ -9,121 +9,271 @@ C {devices/ipin.sym} -300 -370 0 0 {name=p1 lab=INB}
 C {devices/opin.sym} -300 -340 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} -300 -310 0 0 {name=p3 lab=VN}
 C {devices/ipin.sym} -300 -280 0 0 {name=p4 lab=VP}
-C {devices/iopin.sym} -300 -250 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -300 -220 0 0 {name=p6 lab=VDDIO}
-C {devices/iopin.sym} -300 -190 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 120 0 0 0 {name=M1 L=0.15 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 -30 0 0 {name=l1 lab=VDDIO}
-C {devices/lab_pin.sym} 140 30 0 0 {name=l2 lab=top_a}
-C {devices/lab_pin.sym} 100 0 0 0 {name=l3 lab=top_b}
-C {devices/lab_pin.sym} 140 0 0 0 {name=l4 lab=VDDIO}
-T {weak latch, the stack below must win} 100 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=M2 L=0.35 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 260 -30 0 0 {name=l5 lab=top_a}
-C {devices/lab_pin.sym} 260 30 0 0 {name=l6 lab=center_a}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l7 lab=VP}
-C {devices/lab_pin.sym} 260 0 0 0 {name=l8 lab=top_a}
-T {clamp holds the top node above VP} 220 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 0 0 0 {name=M3 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=l9 lab=center_a}
-C {devices/lab_pin.sym} 380 30 0 0 {name=l10 lab=foot_a}
-C {devices/lab_pin.sym} 340 0 0 0 {name=l11 lab=VN}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l12 lab=foot_a}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -30 0 0 {name=l13 lab=foot_a}
-C {devices/lab_pin.sym} 500 30 0 0 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} 460 0 0 0 {name=l15 lab=IN}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 120 300 0 0 {name=M5 L=0.15 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 270 0 0 {name=l17 lab=VDDIO}
-C {devices/lab_pin.sym} 140 330 0 0 {name=l18 lab=top_b}
-C {devices/lab_pin.sym} 100 300 0 0 {name=l19 lab=top_a}
-C {devices/lab_pin.sym} 140 300 0 0 {name=l20 lab=VDDIO}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 300 0 0 {name=M6 L=0.35 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 260 270 0 0 {name=l21 lab=top_b}
-C {devices/lab_pin.sym} 260 330 0 0 {name=l22 lab=center_b}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l23 lab=VP}
-C {devices/lab_pin.sym} 260 300 0 0 {name=l24 lab=top_b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 300 0 0 {name=M7 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 270 0 0 {name=l25 lab=center_b}
-C {devices/lab_pin.sym} 380 330 0 0 {name=l26 lab=foot_b}
-C {devices/lab_pin.sym} 340 300 0 0 {name=l27 lab=VN}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l28 lab=foot_b}
-C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 270 0 0 {name=l29 lab=foot_b}
-C {devices/lab_pin.sym} 500 330 0 0 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} 460 300 0 0 {name=l31 lab=INB}
-C {devices/lab_pin.sym} 500 300 0 0 {name=l32 lab=VSS}
-T {keepers hold each top node above VN - Vth and each foot below VP + Vth against cascode leakage} 0 510 0 0 0.2 0.2 {}
-T {long, to keep idle current low} 100 645 0 0 0.15 0.15 {}
-T {lvt, so out_foot is held below 2.2 V while the output branch charges it at power-up} 700 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 600 0 0 {name=M9 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 570 0 0 {name=l33 lab=VDDIO}
-C {devices/lab_pin.sym} 140 630 0 0 {name=l34 lab=top_a}
-C {devices/lab_pin.sym} 100 600 0 0 {name=l35 lab=VN}
-C {devices/lab_pin.sym} 140 600 0 0 {name=l36 lab=top_a}
-C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M10 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 570 0 0 {name=l37 lab=VDDIO}
-C {devices/lab_pin.sym} 260 630 0 0 {name=l38 lab=top_b}
-C {devices/lab_pin.sym} 220 600 0 0 {name=l39 lab=VN}
-C {devices/lab_pin.sym} 260 600 0 0 {name=l40 lab=top_b}
+C {devices/iopin.sym} -300 -250 0 0 {name=p5 lab=VPS}
+C {devices/iopin.sym} -300 -220 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -300 -190 0 0 {name=p7 lab=VDDIO}
+C {devices/iopin.sym} -300 -160 0 0 {name=p8 lab=VSS}
+T {latch with lvt pmos clamps at VPS over nmos cascodes at VN} 0 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 300 0 0 {name=M1 L=0.15 W=0.8 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 140 270 0 0 {name=l1 lab=VDDIO}
+C {devices/lab_pin.sym} 140 330 0 0 {name=l2 lab=top_a}
+C {devices/lab_pin.sym} 100 300 0 0 {name=l3 lab=top_b}
+C {devices/lab_pin.sym} 140 300 0 0 {name=l4 lab=VDDIO}
+T {weak latch, the stack below must win} 100 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 300 0 0 {name=M2 L=0.35 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 260 270 0 0 {name=l5 lab=top_a}
+C {devices/lab_pin.sym} 260 330 0 0 {name=l6 lab=center_a}
+C {devices/lab_pin.sym} 220 300 0 0 {name=l7 lab=VPS}
+C {devices/lab_pin.sym} 260 300 0 0 {name=l8 lab=top_a}
+T {clamp holds the top node at VPS plus a threshold} 220 375 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 300 0 0 {name=M3 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 380 270 0 0 {name=l9 lab=center_a}
+C {devices/lab_pin.sym} 380 330 0 0 {name=l10 lab=foot_a}
+C {devices/lab_pin.sym} 340 300 0 0 {name=l11 lab=VN}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l12 lab=foot_a}
+T {wide, so its overdrive and its drain-source as the foot falls stay small} 340 345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 270 0 0 {name=l13 lab=foot_a}
+C {devices/lab_pin.sym} 500 330 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 460 300 0 0 {name=l15 lab=IN}
+C {devices/lab_pin.sym} 500 300 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M5 L=0.15 W=0.8 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l17 lab=VDDIO}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l18 lab=top_b}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l19 lab=top_a}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l20 lab=VDDIO}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 300 0 0 {name=M6 L=0.35 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 740 270 0 0 {name=l21 lab=top_b}
+C {devices/lab_pin.sym} 740 330 0 0 {name=l22 lab=center_b}
+C {devices/lab_pin.sym} 700 300 0 0 {name=l23 lab=VPS}
+C {devices/lab_pin.sym} 740 300 0 0 {name=l24 lab=top_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 300 0 0 {name=M7 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 270 0 0 {name=l25 lab=center_b}
+C {devices/lab_pin.sym} 860 330 0 0 {name=l26 lab=foot_b}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l27 lab=VN}
+C {devices/lab_pin.sym} 860 300 0 0 {name=l28 lab=foot_b}
+C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 270 0 0 {name=l29 lab=foot_b}
+C {devices/lab_pin.sym} 980 330 0 0 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 940 300 0 0 {name=l31 lab=INB}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 300 0 0 {name=M44 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 270 0 0 {name=l33 lab=VSS}
+C {devices/lab_pin.sym} 1100 330 0 0 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 1060 300 0 0 {name=l35 lab=foot_a}
+C {devices/lab_pin.sym} 1100 300 0 0 {name=l36 lab=VSS}
+T {gate load on each foot, so the center's rise cannot couple a foot past VN} 1060 345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M45 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l37 lab=VSS}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l38 lab=VSS}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l39 lab=foot_b}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l40 lab=VSS}
+T {keepers hold each top node above VN less a threshold and each foot below VP plus a threshold against cascode leakage} 0 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 600 0 0 {name=M9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 140 570 0 0 {name=l41 lab=VDDIO}
+C {devices/lab_pin.sym} 140 630 0 0 {name=l42 lab=top_a}
+C {devices/lab_pin.sym} 100 600 0 0 {name=l43 lab=VN}
+C {devices/lab_pin.sym} 140 600 0 0 {name=l44 lab=top_a}
+T {short enough to catch the top node on a fast edge, off while the side is on} 100 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 570 0 0 {name=l45 lab=VDDIO}
+C {devices/lab_pin.sym} 260 630 0 0 {name=l46 lab=top_b}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l47 lab=VN}
+C {devices/lab_pin.sym} 260 600 0 0 {name=l48 lab=top_b}
 C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=M11 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 570 0 0 {name=l41 lab=VDDIO}
-C {devices/lab_pin.sym} 380 630 0 0 {name=l42 lab=OUT}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l43 lab=VN}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l44 lab=OUT}
+C {devices/lab_pin.sym} 380 570 0 0 {name=l49 lab=VDDIO}
+C {devices/lab_pin.sym} 380 630 0 0 {name=l50 lab=OUT}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l51 lab=VN}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l52 lab=OUT}
+T {long, to keep idle current low} 340 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 600 0 0 {name=M12 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 570 0 0 {name=l45 lab=foot_a}
-C {devices/lab_pin.sym} 500 630 0 0 {name=l46 lab=VSS}
-C {devices/lab_pin.sym} 460 600 0 0 {name=l47 lab=VP}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l48 lab=foot_a}
+C {devices/lab_pin.sym} 500 570 0 0 {name=l53 lab=foot_a}
+C {devices/lab_pin.sym} 500 630 0 0 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 460 600 0 0 {name=l55 lab=VP}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l56 lab=foot_a}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M13 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 570 0 0 {name=l49 lab=foot_b}
-C {devices/lab_pin.sym} 620 630 0 0 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l51 lab=VP}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l52 lab=foot_b}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l57 lab=foot_b}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l59 lab=VP}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l60 lab=foot_b}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 600 0 0 {name=M14 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 740 570 0 0 {name=l53 lab=out_foot}
-C {devices/lab_pin.sym} 740 630 0 0 {name=l54 lab=VSS}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l55 lab=VP}
-C {devices/lab_pin.sym} 740 600 0 0 {name=l56 lab=out_foot}
-C {sky130_fd_pr/pfet_01v8.sym} 120 750 0 0 {name=M15 L=0.15 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 720 0 0 {name=l57 lab=VDDIO}
-C {devices/lab_pin.sym} 140 780 0 0 {name=l58 lab=OUT}
-C {devices/lab_pin.sym} 100 750 0 0 {name=l59 lab=top_b}
-C {devices/lab_pin.sym} 140 750 0 0 {name=l60 lab=VDDIO}
-T {output branch sized for four pull-up units of gate} 100 795 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 750 0 0 {name=M16 L=0.35 W=80 nf=16 mult=1 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 260 720 0 0 {name=l61 lab=OUT}
-C {devices/lab_pin.sym} 260 780 0 0 {name=l62 lab=out_center}
-C {devices/lab_pin.sym} 220 750 0 0 {name=l63 lab=VP}
-C {devices/lab_pin.sym} 260 750 0 0 {name=l64 lab=OUT}
-T {clamp outruns the switch so out_center never drops far below OUT} 220 795 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 750 0 0 {name=M17 L=0.15 W=60 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 720 0 0 {name=l65 lab=out_center}
-C {devices/lab_pin.sym} 380 780 0 0 {name=l66 lab=out_foot}
-C {devices/lab_pin.sym} 340 750 0 0 {name=l67 lab=VN}
-C {devices/lab_pin.sym} 380 750 0 0 {name=l68 lab=out_foot}
-T {ten times the switch so out_foot stays near VN - Vth, regular threshold for low leakage} 340 795 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 750 0 0 {name=M18 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 720 0 0 {name=l69 lab=out_foot}
-C {devices/lab_pin.sym} 500 780 0 0 {name=l70 lab=VSS}
-C {devices/lab_pin.sym} 460 750 0 0 {name=l71 lab=IN}
-C {devices/lab_pin.sym} 500 750 0 0 {name=l72 lab=VSS}
-T {with VDD absent the sense node follows VN and pulls top_b low, so OUT rests at VDDIO} 0 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 120 1050 0 0 {name=M19 L=1.0 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 140 1020 0 0 {name=l73 lab=VN}
-C {devices/lab_pin.sym} 140 1080 0 0 {name=l74 lab=vdd_missing}
-C {devices/lab_pin.sym} 100 1050 0 0 {name=l75 lab=VDD}
-C {devices/lab_pin.sym} 140 1050 0 0 {name=l76 lab=VN}
-T {hvt and long, VN - VDD can reach 0.47 V} 100 1095 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1050 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1020 0 0 {name=l77 lab=vdd_missing}
-C {devices/lab_pin.sym} 260 1080 0 0 {name=l78 lab=VSS}
-C {devices/lab_pin.sym} 220 1050 0 0 {name=l79 lab=VDD}
-C {devices/lab_pin.sym} 260 1050 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1050 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1020 0 0 {name=l81 lab=foot_b}
-C {devices/lab_pin.sym} 380 1080 0 0 {name=l82 lab=VSS}
-C {devices/lab_pin.sym} 340 1050 0 0 {name=l83 lab=vdd_missing}
-C {devices/lab_pin.sym} 380 1050 0 0 {name=l84 lab=VSS}
+C {devices/lab_pin.sym} 740 570 0 0 {name=l61 lab=out_foot}
+C {devices/lab_pin.sym} 740 630 0 0 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l63 lab=VP}
+C {devices/lab_pin.sym} 740 600 0 0 {name=l64 lab=out_foot}
+T {lvt, so out_foot is held below 2.2 V while the output branch charges it at power-up} 700 645 0 0 0.15 0.15 {}
+T {output branch: OUT falls to VPS plus one lvt threshold, about 2 V below VDDIO at every corner} 0 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 900 0 0 {name=M15 L=0.15 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 140 870 0 0 {name=l65 lab=VDDIO}
+C {devices/lab_pin.sym} 140 930 0 0 {name=l66 lab=OUT}
+C {devices/lab_pin.sym} 100 900 0 0 {name=l67 lab=top_b}
+C {devices/lab_pin.sym} 140 900 0 0 {name=l68 lab=VDDIO}
+T {regular Vt, because it holds VDDIO less VPS across it while the pad is high and an lvt device would leak microamps} 100 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 900 0 0 {name=M16 L=0.35 W=200 nf=40 mult=1 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 260 870 0 0 {name=l69 lab=OUT}
+C {devices/lab_pin.sym} 260 930 0 0 {name=l70 lab=out_center}
+C {devices/lab_pin.sym} 220 900 0 0 {name=l71 lab=VPS}
+C {devices/lab_pin.sym} 260 900 0 0 {name=l72 lab=OUT}
+T {stops OUT at VPS plus a threshold; wide, so it carries the switch current while OUT is still high} 220 975 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 900 0 0 {name=M17 L=0.15 W=200 nf=40 mult=1 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 380 870 0 0 {name=l73 lab=out_center}
+C {devices/lab_pin.sym} 380 930 0 0 {name=l74 lab=out_foot}
+C {devices/lab_pin.sym} 340 900 0 0 {name=l75 lab=VN}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l76 lab=out_foot}
+T {lvt in deep n-well, bulk on source, so its drain-source stays under 2.15 V as out_foot falls} 340 945 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 900 0 0 {name=M18 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 870 0 0 {name=l77 lab=out_foot}
+C {devices/lab_pin.sym} 500 930 0 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 460 900 0 0 {name=l79 lab=IN}
+C {devices/lab_pin.sym} 500 900 0 0 {name=l80 lab=VSS}
+T {with VDD absent the b foot is held low, so OUT rests at VDDIO and the pull-up stays off} 0 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 120 1200 0 0 {name=M19 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 140 1170 0 0 {name=l81 lab=VN}
+C {devices/lab_pin.sym} 140 1230 0 0 {name=l82 lab=vdd_missing}
+C {devices/lab_pin.sym} 100 1200 0 0 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 140 1200 0 0 {name=l84 lab=VN}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1200 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1170 0 0 {name=l85 lab=vdd_missing}
+C {devices/lab_pin.sym} 260 1230 0 0 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 220 1200 0 0 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 260 1200 0 0 {name=l88 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1200 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1170 0 0 {name=l89 lab=foot_b}
+C {devices/lab_pin.sym} 380 1230 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 340 1200 0 0 {name=l91 lab=vdd_missing}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l92 lab=VSS}
+T {VPS: four lvt diodes from VDDIO over a long pmos load; the three shifters share the node, so each carries a third of the current} 0 1410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1500 0 0 {name=M22 L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 140 1470 0 0 {name=l93 lab=VDDIO}
+C {devices/lab_pin.sym} 140 1530 0 0 {name=l94 lab=vps_diode1}
+C {devices/lab_pin.sym} 100 1500 0 0 {name=l95 lab=vps_diode1}
+C {devices/lab_pin.sym} 140 1500 0 0 {name=l96 lab=VDDIO}
+T {own n-well on source; 3 um long sets the drop near 2 V at a few tens of nA} 100 1560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1500 0 0 {name=M23 L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 260 1470 0 0 {name=l97 lab=vps_diode1}
+C {devices/lab_pin.sym} 260 1530 0 0 {name=l98 lab=vps_diode2}
+C {devices/lab_pin.sym} 220 1500 0 0 {name=l99 lab=vps_diode2}
+C {devices/lab_pin.sym} 260 1500 0 0 {name=l100 lab=vps_diode1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1500 0 0 {name=M24 L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 380 1470 0 0 {name=l101 lab=vps_diode2}
+C {devices/lab_pin.sym} 380 1530 0 0 {name=l102 lab=vps_diode3}
+C {devices/lab_pin.sym} 340 1500 0 0 {name=l103 lab=vps_diode3}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l104 lab=vps_diode2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1500 0 0 {name=M25 L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 1470 0 0 {name=l105 lab=vps_diode3}
+C {devices/lab_pin.sym} 500 1530 0 0 {name=l106 lab=VPS}
+C {devices/lab_pin.sym} 460 1500 0 0 {name=l107 lab=VPS}
+C {devices/lab_pin.sym} 500 1500 0 0 {name=l108 lab=vps_diode3}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=M26 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1470 0 0 {name=l109 lab=VPS}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l110 lab=vps_load1}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l112 lab=VPS}
+T {series load, about 50 nA a shifter at ff, 70 C} 580 1575 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1500 0 0 {name=M27 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1470 0 0 {name=l113 lab=vps_load1}
+C {devices/lab_pin.sym} 740 1530 0 0 {name=l114 lab=vps_load2}
+C {devices/lab_pin.sym} 700 1500 0 0 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 740 1500 0 0 {name=l116 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1500 0 0 {name=M28 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1470 0 0 {name=l117 lab=vps_load2}
+C {devices/lab_pin.sym} 860 1530 0 0 {name=l118 lab=vps_load3}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 860 1500 0 0 {name=l120 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1500 0 0 {name=M29 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1470 0 0 {name=l121 lab=vps_load3}
+C {devices/lab_pin.sym} 980 1530 0 0 {name=l122 lab=vps_load4}
+C {devices/lab_pin.sym} 940 1500 0 0 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 980 1500 0 0 {name=l124 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1500 0 0 {name=M30 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1470 0 0 {name=l125 lab=vps_load4}
+C {devices/lab_pin.sym} 1100 1530 0 0 {name=l126 lab=vps_load5}
+C {devices/lab_pin.sym} 1060 1500 0 0 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 1100 1500 0 0 {name=l128 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=M31 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l129 lab=vps_load5}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l130 lab=vps_load6}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l132 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1500 0 0 {name=M32 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1470 0 0 {name=l133 lab=vps_load6}
+C {devices/lab_pin.sym} 1340 1530 0 0 {name=l134 lab=vps_load7}
+C {devices/lab_pin.sym} 1300 1500 0 0 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 1340 1500 0 0 {name=l136 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1500 0 0 {name=M33 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1470 0 0 {name=l137 lab=vps_load7}
+C {devices/lab_pin.sym} 1460 1530 0 0 {name=l138 lab=vps_load8}
+C {devices/lab_pin.sym} 1420 1500 0 0 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 1460 1500 0 0 {name=l140 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1500 0 0 {name=M34 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1470 0 0 {name=l141 lab=vps_load8}
+C {devices/lab_pin.sym} 1580 1530 0 0 {name=l142 lab=vps_load9}
+C {devices/lab_pin.sym} 1540 1500 0 0 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l144 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1500 0 0 {name=M35 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1470 0 0 {name=l145 lab=vps_load9}
+C {devices/lab_pin.sym} 1700 1530 0 0 {name=l146 lab=vps_load10}
+C {devices/lab_pin.sym} 1660 1500 0 0 {name=l147 lab=VSS}
+C {devices/lab_pin.sym} 1700 1500 0 0 {name=l148 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 120 1800 0 0 {name=M36 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 140 1770 0 0 {name=l149 lab=vps_load10}
+C {devices/lab_pin.sym} 140 1830 0 0 {name=l150 lab=vps_load11}
+C {devices/lab_pin.sym} 100 1800 0 0 {name=l151 lab=VSS}
+C {devices/lab_pin.sym} 140 1800 0 0 {name=l152 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1800 0 0 {name=M37 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1770 0 0 {name=l153 lab=vps_load11}
+C {devices/lab_pin.sym} 260 1830 0 0 {name=l154 lab=vps_load12}
+C {devices/lab_pin.sym} 220 1800 0 0 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 260 1800 0 0 {name=l156 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1800 0 0 {name=M38 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1770 0 0 {name=l157 lab=vps_load12}
+C {devices/lab_pin.sym} 380 1830 0 0 {name=l158 lab=vps_load13}
+C {devices/lab_pin.sym} 340 1800 0 0 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l160 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1800 0 0 {name=M39 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1770 0 0 {name=l161 lab=vps_load13}
+C {devices/lab_pin.sym} 500 1830 0 0 {name=l162 lab=vps_load14}
+C {devices/lab_pin.sym} 460 1800 0 0 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 500 1800 0 0 {name=l164 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=M40 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1770 0 0 {name=l165 lab=vps_load14}
+C {devices/lab_pin.sym} 620 1830 0 0 {name=l166 lab=vps_load15}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 620 1800 0 0 {name=l168 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1800 0 0 {name=M41 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 1770 0 0 {name=l169 lab=vps_load15}
+C {devices/lab_pin.sym} 740 1830 0 0 {name=l170 lab=vps_load16}
+C {devices/lab_pin.sym} 700 1800 0 0 {name=l171 lab=VSS}
+C {devices/lab_pin.sym} 740 1800 0 0 {name=l172 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1800 0 0 {name=M42 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1770 0 0 {name=l173 lab=vps_load16}
+C {devices/lab_pin.sym} 860 1830 0 0 {name=l174 lab=vps_load17}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} 860 1800 0 0 {name=l176 lab=VPS}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1800 0 0 {name=M43 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1770 0 0 {name=l177 lab=vps_load17}
+C {devices/lab_pin.sym} 980 1830 0 0 {name=l178 lab=VSS}
+C {devices/lab_pin.sym} 940 1800 0 0 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l180 lab=VPS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 2100 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2070 0 0 {name=l181 lab=VDDIO}
+C {devices/lab_pin.sym} 120 2130 0 0 {name=l182 lab=VPS}
+T {3:4 split to VDDIO and VSS starts VPS near 0.43 VDDIO on a ramp; the diodes and the load then settle it} 100 2145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 2100 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 240 2070 0 0 {name=l183 lab=VDDIO}
+C {devices/lab_pin.sym} 240 2130 0 0 {name=l184 lab=VPS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 2100 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 2070 0 0 {name=l185 lab=VDDIO}
+C {devices/lab_pin.sym} 360 2130 0 0 {name=l186 lab=VPS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2100 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 2070 0 0 {name=l187 lab=VPS}
+C {devices/lab_pin.sym} 480 2130 0 0 {name=l188 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2100 0 0 {name=C5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 2070 0 0 {name=l189 lab=VPS}
+C {devices/lab_pin.sym} 600 2130 0 0 {name=l190 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 2100 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2070 0 0 {name=l191 lab=VPS}
+C {devices/lab_pin.sym} 720 2130 0 0 {name=l192 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2100 0 0 {name=C7 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 2070 0 0 {name=l193 lab=VPS}
+C {devices/lab_pin.sym} 840 2130 0 0 {name=l194 lab=VSS}

@@ -96,6 +96,9 @@ def _strip_comment(line):
         elif char == "}":
             depth = max(depth - 1, 0)
         elif char in "$;" and depth == 0 and (index == 0 or line[index - 1] in " \t"):
+            # a dollar that starts a word, such as $ROOT, is a variable, not a comment
+            if char == "$" and index + 1 < len(line) and line[index + 1] not in " \t":
+                continue
             return line[:index]
     return line
 
@@ -233,6 +236,9 @@ def _logical_lines(path, has_title, seen, section=None):
 
 
 def _resolve(target, including):
+    # signoff gives a deck the project's root as $ROOT; outside signoff it is the working folder
+    if target.startswith("$ROOT/"):
+        target = os.path.join(os.environ.get("ROOT", os.getcwd()), target[len("$ROOT/"):])
     target = os.path.expanduser(target)
     if os.path.isabs(target):
         candidates = [target]

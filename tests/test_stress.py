@@ -114,3 +114,13 @@ def test_output_switches_leave_keepers_out():
     assert [device.name for device in pull_down] == ["xa.xm4", "xb.xm4"]
     assert current_probe(pull_up[0]) == "@m.xa.xm1.msky130_fd_pr__pfet_01v8_lvt[id]"
     assert output_switches(flatten(CASES / "stacks.sp"), "other") == ([], [])
+
+
+def test_root_include_and_dollar_comment(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "pair.spice").write_text(
+        ".subckt pair a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 $ switch\n.ends\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $ROOT/cells/pair.spice\nx1 n1 n2 pair $ the pair\n.end\n")
+    monkeypatch.setenv("ROOT", str(tmp_path))
+    assert flatten(deck) == [Device("x1.xm1", "sky130_fd_pr__nfet_01v8", "n1", "n2", "0", "0")]

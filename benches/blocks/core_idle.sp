@@ -15,7 +15,7 @@ xbias vn vp vddio_divider 0 bias_divider
 xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
 cpad pad 0 20p
 
-vdata data 0 pwl(0 0 20u 0 20.0001u {vdd})
+vdata data 0 pwl(0 0 40u 0 40.0001u {vdd})
 rdata data din 100
 voe enable 0 {vdd}
 roe enable oe 1k
@@ -32,22 +32,31 @@ rp2 code2 pcode2 1k
 .control
 set num_threads=1
 save vvdd#branch vvddio#branch vdivider#branch v(pad)
-tran 10n 40u
-meas tran core_low avg vvdd#branch from=15u to=20u
-meas tran io_low avg vvddio#branch from=15u to=20u
-meas tran divider_low avg vdivider#branch from=15u to=20u
-meas tran core_high avg vvdd#branch from=35u to=40u
-meas tran io_high avg vvddio#branch from=35u to=40u
-meas tran divider_high avg vdivider#branch from=35u to=40u
-let idle_low = -(core_low + io_low + divider_low)*1e6
-let idle_high = -(core_high + io_high + divider_high)*1e6
-let stage_low = -(core_low + io_low)*1e6
-let stage_high = -(core_high + io_high)*1e6
-let divider = -divider_high*1e6
+tran 10n 80u
+
+* two windows in each state; the later one is the figure, the earlier one shows that the taps have settled
+let supply = -(vvdd#branch + vvddio#branch + vdivider#branch)
+let stage = -(vvdd#branch + vvddio#branch)
+meas tran low_early avg supply from=20u to=25u
+meas tran low_late avg supply from=35u to=40u
+meas tran high_early avg supply from=60u to=65u
+meas tran high_late avg supply from=75u to=80u
+meas tran stage_low avg stage from=35u to=40u
+meas tran stage_high avg stage from=75u to=80u
+meas tran divider_late avg vdivider#branch from=75u to=80u
+let idle_low = low_late*1e6
+let idle_high = high_late*1e6
+let drift_low = (low_early/low_late - 1)*100
+let drift_high = (high_early/high_late - 1)*100
+let core_idle_low = stage_low*1e6
+let core_idle_high = stage_high*1e6
+let divider = -divider_late*1e6
 echo "idle_current = $&idle_low"
 echo "idle_current = $&idle_high"
-echo "core_idle_low = $&stage_low"
-echo "core_idle_high = $&stage_high"
+echo "idle_drift_low = $&drift_low"
+echo "idle_drift_high = $&drift_high"
+echo "core_idle_low = $&core_idle_low"
+echo "core_idle_high = $&core_idle_high"
 echo "divider_current = $&divider"
 .endc
 

@@ -4,6 +4,8 @@ driver core device stress on edges after settled pad levels
 
 .param code = 2
 .param vn_shift = 0
+.param coupling = 0
+.param edge = 100p
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4)}
@@ -11,14 +13,23 @@ driver core device stress on edges after settled pad levels
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 
-* vn_shift lowers the NMOS cascode gate to show margin
+* vn_shift lowers the nmos cascode gate to show margin
 xbias vn_tap vp vddio 0 bias_divider
 vshift vn_tap vn {vn_shift}
 
 xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
 cpad pad 0 20p
 
-vdata data 0 pwl(0 0 5e-09 {0*vdd} 5.1e-09 {1*vdd} 2.0005e-05 {1*vdd} 2.00051e-05 {0*vdd} 2.0025e-05 {0*vdd} 2.00251e-05 {1*vdd} 2.0045e-05 {1*vdd} 2.00451e-05 {0*vdd} 2.0065e-05 {0*vdd} 2.00651e-05 {1*vdd} 2.0085e-05 {1*vdd} 2.00851e-05 {0*vdd} 2.0105e-05 {0*vdd} 2.01051e-05 {1*vdd} 2.0125e-05 {1*vdd} 2.01251e-05 {0*vdd} 2.0145e-05 {0*vdd} 2.01451e-05 {1*vdd} 2.0165e-05 {1*vdd} 2.01651e-05 {0*vdd})
+* coupling = 1 adds the drawn cascode's source-drain capacitance from the pad to each down_mid
+cmid0 pad xcore.xoutput.down_mid0 {1f + coupling*30f}
+cmid1 pad xcore.xoutput.down_mid1 {1f + coupling*30f}
+cmid2 pad xcore.xoutput.down_mid2 {1f + coupling*30f}
+cmid3 pad xcore.xoutput.down_mid3 {1f + coupling*30f}
+cmid4 pad xcore.xoutput.down_mid4 {1f + coupling*30f}
+cmid5 pad xcore.xoutput.down_mid5 {1f + coupling*30f}
+cmid6 pad xcore.xoutput.down_mid6 {1f + coupling*30f}
+
+vdata data 0 pwl(0 0 5n 0 {5n + edge} {vdd} 2.00005e-05 {1*vdd} {2.00005e-05 + edge} {0*vdd} 2.00025e-05 {0*vdd} {2.00025e-05 + edge} {1*vdd} 2.00045e-05 {1*vdd} {2.00045e-05 + edge} {0*vdd} 2.00065e-05 {0*vdd} {2.00065e-05 + edge} {1*vdd} 2.00085e-05 {1*vdd} {2.00085e-05 + edge} {0*vdd} 2.00105e-05 {0*vdd} {2.00105e-05 + edge} {1*vdd} 2.00125e-05 {1*vdd} {2.00125e-05 + edge} {0*vdd} 2.00145e-05 {0*vdd} {2.00145e-05 + edge} {1*vdd} 2.00165e-05 {1*vdd} {2.00165e-05 + edge} {0*vdd})
 rdata data din 100
 voe enable 0 {vdd}
 roe enable oe 1k
@@ -32,1085 +43,34 @@ rp0 code0 pcode0 1k
 rp1 code1 pcode1 1k
 rp2 code2 pcode2 1k
 
+* breakpoints every 5 ps from each group of data edges to 4 ns after its last one hold the step there, and the 20 us hold runs at up to 1 ns
+vgrid0 grid0 0 pulse(0 1 5n 5p 5p 5p 20p 200)
+rgrid0 grid0 0 1meg
+vgrid1 grid1 0 pulse(0 1 20.0005u 5p 5p 5p 20p 1000)
+rgrid1 grid1 0 1meg
+
+.include $ROOT/build/benches/core_stress_saves.spice
+
 .control
 set num_threads=1
-save v(pad) v(vn_tap) v(vp) v(vdd) v(vddio) v(vn) v(xcore.ng0) v(xcore.ng1) v(xcore.ng2) v(xcore.pg0) v(xcore.pg1) v(xcore.pg2) v(xcore.pi0) v(xcore.pi1) v(xcore.pi2) v(xcore.pib0) v(xcore.pib1) v(xcore.pib2) v(xcore.xoutput.down_mid0) v(xcore.xoutput.down_mid1) v(xcore.xoutput.down_mid2) v(xcore.xoutput.down_mid3) v(xcore.xoutput.down_mid4) v(xcore.xoutput.down_mid5) v(xcore.xoutput.down_mid6) v(xcore.xoutput.up_mid0) v(xcore.xoutput.up_mid1) v(xcore.xoutput.up_mid2) v(xcore.xoutput.up_mid3) v(xcore.xoutput.up_mid4) v(xcore.xoutput.up_mid5) v(xcore.xoutput.up_mid6) v(xcore.xshifter0.center_a) v(xcore.xshifter0.center_b) v(xcore.xshifter0.foot_a) v(xcore.xshifter0.foot_b) v(xcore.xshifter0.out_center) v(xcore.xshifter0.out_foot) v(xcore.xshifter0.top_a) v(xcore.xshifter0.top_b) v(xcore.xshifter0.vdd_missing) v(xcore.xshifter1.center_a) v(xcore.xshifter1.center_b) v(xcore.xshifter1.foot_a) v(xcore.xshifter1.foot_b) v(xcore.xshifter1.out_center) v(xcore.xshifter1.out_foot) v(xcore.xshifter1.top_a) v(xcore.xshifter1.top_b) v(xcore.xshifter1.vdd_missing) v(xcore.xshifter2.center_a) v(xcore.xshifter2.center_b) v(xcore.xshifter2.foot_a) v(xcore.xshifter2.foot_b) v(xcore.xshifter2.out_center) v(xcore.xshifter2.out_foot) v(xcore.xshifter2.top_a) v(xcore.xshifter2.top_b) v(xcore.xshifter2.vdd_missing)
-tran 50p 2.0185e-05
+tran 10p 20.0185u 0 1n
+write core_stress.raw
 
-* edge windows run from each input edge to 4 ns later, which covers the first 2 ns of the pad edge
-let t = time
-let window = 0*t
-let window = window + (t ge 5e-09)*(t le 9e-09)
-let window = window + (t ge 2.0005e-05)*(t le 2.0009e-05)
-let window = window + (t ge 2.0025e-05)*(t le 2.0029e-05)
-let window = window + (t ge 2.0045e-05)*(t le 2.0049e-05)
-let window = window + (t ge 2.0065e-05)*(t le 2.0069e-05)
-let window = window + (t ge 2.0085e-05)*(t le 2.0089e-05)
-let window = window + (t ge 2.0105e-05)*(t le 2.0109e-05)
-let window = window + (t ge 2.0125e-05)*(t le 2.0129e-05)
-let window = window + (t ge 2.0145e-05)*(t le 2.0149e-05)
-let window = window + (t ge 2.0165e-05)*(t le 2.0169e-05)
-let worst = 0
-let worst_edge = 0
-let s = max(max(abs(v(xcore.xoutput.up_mid0)-v(vddio)),abs(v(xcore.pg0)-v(vddio))),max(abs(v(xcore.pg0)-v(xcore.xoutput.up_mid0)),abs(v(xcore.pg0)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM1 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.up_mid0)),abs(v(vp)-v(xcore.xoutput.up_mid0))),max(abs(v(vp)-v(pad)),abs(v(vp)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM2 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.down_mid0)),abs(v(vn)-v(xcore.xoutput.down_mid0))),max(abs(v(vn)-v(pad)),abs(v(vn)-v(xcore.xoutput.down_mid0))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM3 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.down_mid0)-0),abs(v(xcore.ng0)-0)),max(abs(v(xcore.ng0)-v(xcore.xoutput.down_mid0)),abs(v(xcore.ng0)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM4 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xoutput.up_mid0)),abs(v(vn)-v(xcore.xoutput.up_mid0))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xoutput.up_mid0))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM5 peak $&peak"
-let s = max(max(abs(0-v(xcore.xoutput.down_mid0)),abs(v(vp)-v(xcore.xoutput.down_mid0))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xoutput.down_mid0))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM6 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.up_mid1)-v(vddio)),abs(v(xcore.pg1)-v(vddio))),max(abs(v(xcore.pg1)-v(xcore.xoutput.up_mid1)),abs(v(xcore.pg1)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM7 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.up_mid1)),abs(v(vp)-v(xcore.xoutput.up_mid1))),max(abs(v(vp)-v(pad)),abs(v(vp)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM8 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.down_mid1)),abs(v(vn)-v(xcore.xoutput.down_mid1))),max(abs(v(vn)-v(pad)),abs(v(vn)-v(xcore.xoutput.down_mid1))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM9 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.down_mid1)-0),abs(v(xcore.ng1)-0)),max(abs(v(xcore.ng1)-v(xcore.xoutput.down_mid1)),abs(v(xcore.ng1)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM10 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xoutput.up_mid1)),abs(v(vn)-v(xcore.xoutput.up_mid1))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xoutput.up_mid1))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM11 peak $&peak"
-let s = max(max(abs(0-v(xcore.xoutput.down_mid1)),abs(v(vp)-v(xcore.xoutput.down_mid1))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xoutput.down_mid1))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM12 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.up_mid2)-v(vddio)),abs(v(xcore.pg1)-v(vddio))),max(abs(v(xcore.pg1)-v(xcore.xoutput.up_mid2)),abs(v(xcore.pg1)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM13 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.up_mid2)),abs(v(vp)-v(xcore.xoutput.up_mid2))),max(abs(v(vp)-v(pad)),abs(v(vp)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM14 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.down_mid2)),abs(v(vn)-v(xcore.xoutput.down_mid2))),max(abs(v(vn)-v(pad)),abs(v(vn)-v(xcore.xoutput.down_mid2))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM15 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.down_mid2)-0),abs(v(xcore.ng1)-0)),max(abs(v(xcore.ng1)-v(xcore.xoutput.down_mid2)),abs(v(xcore.ng1)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM16 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xoutput.up_mid2)),abs(v(vn)-v(xcore.xoutput.up_mid2))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xoutput.up_mid2))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM17 peak $&peak"
-let s = max(max(abs(0-v(xcore.xoutput.down_mid2)),abs(v(vp)-v(xcore.xoutput.down_mid2))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xoutput.down_mid2))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM18 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.up_mid3)-v(vddio)),abs(v(xcore.pg2)-v(vddio))),max(abs(v(xcore.pg2)-v(xcore.xoutput.up_mid3)),abs(v(xcore.pg2)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM19 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.up_mid3)),abs(v(vp)-v(xcore.xoutput.up_mid3))),max(abs(v(vp)-v(pad)),abs(v(vp)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM20 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.down_mid3)),abs(v(vn)-v(xcore.xoutput.down_mid3))),max(abs(v(vn)-v(pad)),abs(v(vn)-v(xcore.xoutput.down_mid3))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM21 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.down_mid3)-0),abs(v(xcore.ng2)-0)),max(abs(v(xcore.ng2)-v(xcore.xoutput.down_mid3)),abs(v(xcore.ng2)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM22 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xoutput.up_mid3)),abs(v(vn)-v(xcore.xoutput.up_mid3))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xoutput.up_mid3))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM23 peak $&peak"
-let s = max(max(abs(0-v(xcore.xoutput.down_mid3)),abs(v(vp)-v(xcore.xoutput.down_mid3))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xoutput.down_mid3))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM24 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.up_mid4)-v(vddio)),abs(v(xcore.pg2)-v(vddio))),max(abs(v(xcore.pg2)-v(xcore.xoutput.up_mid4)),abs(v(xcore.pg2)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM25 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.up_mid4)),abs(v(vp)-v(xcore.xoutput.up_mid4))),max(abs(v(vp)-v(pad)),abs(v(vp)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM26 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.down_mid4)),abs(v(vn)-v(xcore.xoutput.down_mid4))),max(abs(v(vn)-v(pad)),abs(v(vn)-v(xcore.xoutput.down_mid4))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM27 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.down_mid4)-0),abs(v(xcore.ng2)-0)),max(abs(v(xcore.ng2)-v(xcore.xoutput.down_mid4)),abs(v(xcore.ng2)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM28 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xoutput.up_mid4)),abs(v(vn)-v(xcore.xoutput.up_mid4))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xoutput.up_mid4))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM29 peak $&peak"
-let s = max(max(abs(0-v(xcore.xoutput.down_mid4)),abs(v(vp)-v(xcore.xoutput.down_mid4))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xoutput.down_mid4))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM30 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.up_mid5)-v(vddio)),abs(v(xcore.pg2)-v(vddio))),max(abs(v(xcore.pg2)-v(xcore.xoutput.up_mid5)),abs(v(xcore.pg2)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM31 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.up_mid5)),abs(v(vp)-v(xcore.xoutput.up_mid5))),max(abs(v(vp)-v(pad)),abs(v(vp)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM32 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.down_mid5)),abs(v(vn)-v(xcore.xoutput.down_mid5))),max(abs(v(vn)-v(pad)),abs(v(vn)-v(xcore.xoutput.down_mid5))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM33 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.down_mid5)-0),abs(v(xcore.ng2)-0)),max(abs(v(xcore.ng2)-v(xcore.xoutput.down_mid5)),abs(v(xcore.ng2)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM34 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xoutput.up_mid5)),abs(v(vn)-v(xcore.xoutput.up_mid5))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xoutput.up_mid5))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM35 peak $&peak"
-let s = max(max(abs(0-v(xcore.xoutput.down_mid5)),abs(v(vp)-v(xcore.xoutput.down_mid5))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xoutput.down_mid5))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM36 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.up_mid6)-v(vddio)),abs(v(xcore.pg2)-v(vddio))),max(abs(v(xcore.pg2)-v(xcore.xoutput.up_mid6)),abs(v(xcore.pg2)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM37 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.up_mid6)),abs(v(vp)-v(xcore.xoutput.up_mid6))),max(abs(v(vp)-v(pad)),abs(v(vp)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM38 peak $&peak"
-let s = max(max(abs(v(pad)-v(xcore.xoutput.down_mid6)),abs(v(vn)-v(xcore.xoutput.down_mid6))),max(abs(v(vn)-v(pad)),abs(v(vn)-v(xcore.xoutput.down_mid6))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM39 peak $&peak"
-let s = max(max(abs(v(xcore.xoutput.down_mid6)-0),abs(v(xcore.ng2)-0)),max(abs(v(xcore.ng2)-v(xcore.xoutput.down_mid6)),abs(v(xcore.ng2)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM40 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xoutput.up_mid6)),abs(v(vn)-v(xcore.xoutput.up_mid6))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xoutput.up_mid6))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM41 peak $&peak"
-let s = max(max(abs(0-v(xcore.xoutput.down_mid6)),abs(v(vp)-v(xcore.xoutput.down_mid6))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xoutput.down_mid6))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xoutput.XM42 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.top_a)-v(vddio)),abs(v(xcore.xshifter0.top_b)-v(vddio))),max(abs(v(xcore.xshifter0.top_b)-v(xcore.xshifter0.top_a)),abs(v(xcore.xshifter0.top_b)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM1 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.center_a)-v(xcore.xshifter0.top_a)),abs(v(vp)-v(xcore.xshifter0.top_a))),max(abs(v(vp)-v(xcore.xshifter0.center_a)),abs(v(vp)-v(xcore.xshifter0.top_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM2 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.center_a)-v(xcore.xshifter0.foot_a)),abs(v(vn)-v(xcore.xshifter0.foot_a))),max(abs(v(vn)-v(xcore.xshifter0.center_a)),abs(v(vn)-v(xcore.xshifter0.foot_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM3 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.foot_a)-0),abs(v(xcore.pi0)-0)),max(abs(v(xcore.pi0)-v(xcore.xshifter0.foot_a)),abs(v(xcore.pi0)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM4 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.top_b)-v(vddio)),abs(v(xcore.xshifter0.top_a)-v(vddio))),max(abs(v(xcore.xshifter0.top_a)-v(xcore.xshifter0.top_b)),abs(v(xcore.xshifter0.top_a)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM5 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.center_b)-v(xcore.xshifter0.top_b)),abs(v(vp)-v(xcore.xshifter0.top_b))),max(abs(v(vp)-v(xcore.xshifter0.center_b)),abs(v(vp)-v(xcore.xshifter0.top_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM6 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.center_b)-v(xcore.xshifter0.foot_b)),abs(v(vn)-v(xcore.xshifter0.foot_b))),max(abs(v(vn)-v(xcore.xshifter0.center_b)),abs(v(vn)-v(xcore.xshifter0.foot_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM7 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.foot_b)-0),abs(v(xcore.pib0)-0)),max(abs(v(xcore.pib0)-v(xcore.xshifter0.foot_b)),abs(v(xcore.pib0)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM8 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xshifter0.top_a)),abs(v(vn)-v(xcore.xshifter0.top_a))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xshifter0.top_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM9 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xshifter0.top_b)),abs(v(vn)-v(xcore.xshifter0.top_b))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xshifter0.top_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM10 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.pg0)),abs(v(vn)-v(xcore.pg0))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.pg0))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM11 peak $&peak"
-let s = max(max(abs(0-v(xcore.xshifter0.foot_a)),abs(v(vp)-v(xcore.xshifter0.foot_a))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xshifter0.foot_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM12 peak $&peak"
-let s = max(max(abs(0-v(xcore.xshifter0.foot_b)),abs(v(vp)-v(xcore.xshifter0.foot_b))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xshifter0.foot_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM13 peak $&peak"
-let s = max(max(abs(0-v(xcore.xshifter0.out_foot)),abs(v(vp)-v(xcore.xshifter0.out_foot))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xshifter0.out_foot))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM14 peak $&peak"
-let s = max(max(abs(v(xcore.pg0)-v(vddio)),abs(v(xcore.xshifter0.top_b)-v(vddio))),max(abs(v(xcore.xshifter0.top_b)-v(xcore.pg0)),abs(v(xcore.xshifter0.top_b)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM15 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.out_center)-v(xcore.pg0)),abs(v(vp)-v(xcore.pg0))),max(abs(v(vp)-v(xcore.xshifter0.out_center)),abs(v(vp)-v(xcore.pg0))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM16 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.out_center)-v(xcore.xshifter0.out_foot)),abs(v(vn)-v(xcore.xshifter0.out_foot))),max(abs(v(vn)-v(xcore.xshifter0.out_center)),abs(v(vn)-v(xcore.xshifter0.out_foot))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM17 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.out_foot)-0),abs(v(xcore.pi0)-0)),max(abs(v(xcore.pi0)-v(xcore.xshifter0.out_foot)),abs(v(xcore.pi0)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM18 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.vdd_missing)-v(vn)),abs(v(vdd)-v(vn))),max(abs(v(vdd)-v(xcore.xshifter0.vdd_missing)),abs(v(vdd)-v(vn))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM19 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.vdd_missing)-0),abs(v(vdd)-0)),max(abs(v(vdd)-v(xcore.xshifter0.vdd_missing)),abs(v(vdd)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM20 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter0.foot_b)-0),abs(v(xcore.xshifter0.vdd_missing)-0)),max(abs(v(xcore.xshifter0.vdd_missing)-v(xcore.xshifter0.foot_b)),abs(v(xcore.xshifter0.vdd_missing)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter0.XM21 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.top_a)-v(vddio)),abs(v(xcore.xshifter1.top_b)-v(vddio))),max(abs(v(xcore.xshifter1.top_b)-v(xcore.xshifter1.top_a)),abs(v(xcore.xshifter1.top_b)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM1 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.center_a)-v(xcore.xshifter1.top_a)),abs(v(vp)-v(xcore.xshifter1.top_a))),max(abs(v(vp)-v(xcore.xshifter1.center_a)),abs(v(vp)-v(xcore.xshifter1.top_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM2 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.center_a)-v(xcore.xshifter1.foot_a)),abs(v(vn)-v(xcore.xshifter1.foot_a))),max(abs(v(vn)-v(xcore.xshifter1.center_a)),abs(v(vn)-v(xcore.xshifter1.foot_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM3 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.foot_a)-0),abs(v(xcore.pi1)-0)),max(abs(v(xcore.pi1)-v(xcore.xshifter1.foot_a)),abs(v(xcore.pi1)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM4 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.top_b)-v(vddio)),abs(v(xcore.xshifter1.top_a)-v(vddio))),max(abs(v(xcore.xshifter1.top_a)-v(xcore.xshifter1.top_b)),abs(v(xcore.xshifter1.top_a)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM5 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.center_b)-v(xcore.xshifter1.top_b)),abs(v(vp)-v(xcore.xshifter1.top_b))),max(abs(v(vp)-v(xcore.xshifter1.center_b)),abs(v(vp)-v(xcore.xshifter1.top_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM6 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.center_b)-v(xcore.xshifter1.foot_b)),abs(v(vn)-v(xcore.xshifter1.foot_b))),max(abs(v(vn)-v(xcore.xshifter1.center_b)),abs(v(vn)-v(xcore.xshifter1.foot_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM7 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.foot_b)-0),abs(v(xcore.pib1)-0)),max(abs(v(xcore.pib1)-v(xcore.xshifter1.foot_b)),abs(v(xcore.pib1)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM8 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xshifter1.top_a)),abs(v(vn)-v(xcore.xshifter1.top_a))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xshifter1.top_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM9 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xshifter1.top_b)),abs(v(vn)-v(xcore.xshifter1.top_b))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xshifter1.top_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM10 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.pg1)),abs(v(vn)-v(xcore.pg1))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.pg1))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM11 peak $&peak"
-let s = max(max(abs(0-v(xcore.xshifter1.foot_a)),abs(v(vp)-v(xcore.xshifter1.foot_a))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xshifter1.foot_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM12 peak $&peak"
-let s = max(max(abs(0-v(xcore.xshifter1.foot_b)),abs(v(vp)-v(xcore.xshifter1.foot_b))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xshifter1.foot_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM13 peak $&peak"
-let s = max(max(abs(0-v(xcore.xshifter1.out_foot)),abs(v(vp)-v(xcore.xshifter1.out_foot))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xshifter1.out_foot))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM14 peak $&peak"
-let s = max(max(abs(v(xcore.pg1)-v(vddio)),abs(v(xcore.xshifter1.top_b)-v(vddio))),max(abs(v(xcore.xshifter1.top_b)-v(xcore.pg1)),abs(v(xcore.xshifter1.top_b)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM15 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.out_center)-v(xcore.pg1)),abs(v(vp)-v(xcore.pg1))),max(abs(v(vp)-v(xcore.xshifter1.out_center)),abs(v(vp)-v(xcore.pg1))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM16 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.out_center)-v(xcore.xshifter1.out_foot)),abs(v(vn)-v(xcore.xshifter1.out_foot))),max(abs(v(vn)-v(xcore.xshifter1.out_center)),abs(v(vn)-v(xcore.xshifter1.out_foot))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM17 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.out_foot)-0),abs(v(xcore.pi1)-0)),max(abs(v(xcore.pi1)-v(xcore.xshifter1.out_foot)),abs(v(xcore.pi1)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM18 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.vdd_missing)-v(vn)),abs(v(vdd)-v(vn))),max(abs(v(vdd)-v(xcore.xshifter1.vdd_missing)),abs(v(vdd)-v(vn))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM19 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.vdd_missing)-0),abs(v(vdd)-0)),max(abs(v(vdd)-v(xcore.xshifter1.vdd_missing)),abs(v(vdd)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM20 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter1.foot_b)-0),abs(v(xcore.xshifter1.vdd_missing)-0)),max(abs(v(xcore.xshifter1.vdd_missing)-v(xcore.xshifter1.foot_b)),abs(v(xcore.xshifter1.vdd_missing)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter1.XM21 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.top_a)-v(vddio)),abs(v(xcore.xshifter2.top_b)-v(vddio))),max(abs(v(xcore.xshifter2.top_b)-v(xcore.xshifter2.top_a)),abs(v(xcore.xshifter2.top_b)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM1 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.center_a)-v(xcore.xshifter2.top_a)),abs(v(vp)-v(xcore.xshifter2.top_a))),max(abs(v(vp)-v(xcore.xshifter2.center_a)),abs(v(vp)-v(xcore.xshifter2.top_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM2 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.center_a)-v(xcore.xshifter2.foot_a)),abs(v(vn)-v(xcore.xshifter2.foot_a))),max(abs(v(vn)-v(xcore.xshifter2.center_a)),abs(v(vn)-v(xcore.xshifter2.foot_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM3 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.foot_a)-0),abs(v(xcore.pi2)-0)),max(abs(v(xcore.pi2)-v(xcore.xshifter2.foot_a)),abs(v(xcore.pi2)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM4 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.top_b)-v(vddio)),abs(v(xcore.xshifter2.top_a)-v(vddio))),max(abs(v(xcore.xshifter2.top_a)-v(xcore.xshifter2.top_b)),abs(v(xcore.xshifter2.top_a)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM5 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.center_b)-v(xcore.xshifter2.top_b)),abs(v(vp)-v(xcore.xshifter2.top_b))),max(abs(v(vp)-v(xcore.xshifter2.center_b)),abs(v(vp)-v(xcore.xshifter2.top_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM6 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.center_b)-v(xcore.xshifter2.foot_b)),abs(v(vn)-v(xcore.xshifter2.foot_b))),max(abs(v(vn)-v(xcore.xshifter2.center_b)),abs(v(vn)-v(xcore.xshifter2.foot_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM7 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.foot_b)-0),abs(v(xcore.pib2)-0)),max(abs(v(xcore.pib2)-v(xcore.xshifter2.foot_b)),abs(v(xcore.pib2)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM8 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xshifter2.top_a)),abs(v(vn)-v(xcore.xshifter2.top_a))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xshifter2.top_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM9 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.xshifter2.top_b)),abs(v(vn)-v(xcore.xshifter2.top_b))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.xshifter2.top_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM10 peak $&peak"
-let s = max(max(abs(v(vddio)-v(xcore.pg2)),abs(v(vn)-v(xcore.pg2))),max(abs(v(vn)-v(vddio)),abs(v(vn)-v(xcore.pg2))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM11 peak $&peak"
-let s = max(max(abs(0-v(xcore.xshifter2.foot_a)),abs(v(vp)-v(xcore.xshifter2.foot_a))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xshifter2.foot_a))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM12 peak $&peak"
-let s = max(max(abs(0-v(xcore.xshifter2.foot_b)),abs(v(vp)-v(xcore.xshifter2.foot_b))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xshifter2.foot_b))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM13 peak $&peak"
-let s = max(max(abs(0-v(xcore.xshifter2.out_foot)),abs(v(vp)-v(xcore.xshifter2.out_foot))),max(abs(v(vp)-0),abs(v(vp)-v(xcore.xshifter2.out_foot))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM14 peak $&peak"
-let s = max(max(abs(v(xcore.pg2)-v(vddio)),abs(v(xcore.xshifter2.top_b)-v(vddio))),max(abs(v(xcore.xshifter2.top_b)-v(xcore.pg2)),abs(v(xcore.xshifter2.top_b)-v(vddio))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM15 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.out_center)-v(xcore.pg2)),abs(v(vp)-v(xcore.pg2))),max(abs(v(vp)-v(xcore.xshifter2.out_center)),abs(v(vp)-v(xcore.pg2))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM16 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.out_center)-v(xcore.xshifter2.out_foot)),abs(v(vn)-v(xcore.xshifter2.out_foot))),max(abs(v(vn)-v(xcore.xshifter2.out_center)),abs(v(vn)-v(xcore.xshifter2.out_foot))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM17 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.out_foot)-0),abs(v(xcore.pi2)-0)),max(abs(v(xcore.pi2)-v(xcore.xshifter2.out_foot)),abs(v(xcore.pi2)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM18 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.vdd_missing)-v(vn)),abs(v(vdd)-v(vn))),max(abs(v(vdd)-v(xcore.xshifter2.vdd_missing)),abs(v(vdd)-v(vn))))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM19 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.vdd_missing)-0),abs(v(vdd)-0)),max(abs(v(vdd)-v(xcore.xshifter2.vdd_missing)),abs(v(vdd)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM20 peak $&peak"
-let s = max(max(abs(v(xcore.xshifter2.foot_b)-0),abs(v(xcore.xshifter2.vdd_missing)-0)),max(abs(v(xcore.xshifter2.vdd_missing)-v(xcore.xshifter2.foot_b)),abs(v(xcore.xshifter2.vdd_missing)-0)))
-let peak = vecmax(s)
-let peak_edge = vecmax(s*window)
-if peak_edge > worst_edge
-  let worst_edge = peak_edge
-end
-if peak > worst
-  let worst = peak
-end
-echo "device xcore.xshifter2.XM21 peak $&peak"
-
-let vn_rest = v(vn_tap)[0]
-let vp_rest = v(vp)[0]
-let vn_move = vecmax(abs(v(vn_tap)-vn_rest)*window)
-let vp_move = vecmax(abs(v(vp)-vp_rest)*window)
-echo "stress = $&worst"
-echo "stress_edge = $&worst_edge"
+* tap movement on the edges
+meas tran vn_static find v(vn) at=4n
+meas tran vp_static find v(vp) at=4n
+meas tran vn_low min v(vn) from=4n to=20.0185u
+meas tran vn_high max v(vn) from=4n to=20.0185u
+meas tran vp_high max v(vp) from=4n to=20.0185u
+meas tran vp_low min v(vp) from=4n to=20.0185u
+let vn_move = (vn_high - vn_low)*1e3
+let vp_move = (vp_high - vp_low)*1e3
+let vp_gate_bulk = v(vddio)[0] - vp_low
+let vn_gate = vn_high
+echo "vn_gate = $&vn_gate"
 echo "vn_move = $&vn_move"
 echo "vp_move = $&vp_move"
+echo "vp_gate_bulk = $&vp_gate_bulk"
 .endc
 
 .end

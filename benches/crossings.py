@@ -13,7 +13,7 @@ LIMITS = ("signoff/jarrah.limits.toml", "signoff/jarrah.toml")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 # the shortest bench of each block, and the whole driver
-BENCHES = ("driver", "core_stress", "det_ring", "det_stress")
+BENCHES = ("driver", "core_stress", "det_ring", "det_stress", "det_class")
 
 # process, VDD, VDDIO and temperature at the crossings of the specification's ranges that the
 # five corners do not reach; the passive crossings are corners of benches/crossings.toml
@@ -27,10 +27,13 @@ CASES = [
     ("sf_vdd_low_hot", "sf", 1.62, 3.0, 70),
     ("sf_vdd_high_cold", "sf", 1.98, 3.0, 0),
     ("sf_vdd_high_hot", "sf", 1.98, 3.0, 70),
+    ("sf_vdd_low_io_high_cold", "sf", 1.62, 3.6, 0),
+    ("sf_vdd_high_io_high_cold", "sf", 1.98, 3.6, 0),
     ("fs_vdd_low_cold", "fs", 1.62, 3.6, 0),
     ("fs_vdd_low_hot", "fs", 1.62, 3.6, 70),
     ("fs_vdd_high_cold", "fs", 1.98, 3.6, 0),
     ("fs_vdd_high_hot", "fs", 1.98, 3.6, 70),
+    ("fs_vdd_low_io_low_cold", "fs", 1.62, 3.0, 0),
     ("typical_vdd_low_io_high_hot", "tt", 1.62, 3.6, 70),
     ("typical_vdd_high_io_low_cold", "tt", 1.98, 3.0, 0),
     ("slow_below_low_boundary", "ss", 1.62, 3.10, 0),
@@ -92,25 +95,33 @@ def figures_of(folder):
     return found
 
 
-def run(case, bench, out):
+def run(case, bench, out, keep=False):
     name, corner, vdd, vddio, temp = case
     folder = out / name / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", "1"]
-    conditions = [f"{key}={value}" for key, value in (("vdd", vdd), ("vddio", vddio), ("temp", temp))
-                  if value is not None]
-    if conditions:
-        command += ["--at", ",".join(conditions)]
+    done = out / name / f"{bench}.done"
+    if keep and done.exists():
+        return Result(name, bench, figures_of(folder))
+    done.unlink(missing_ok=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", "1",
+               "--schematic"]
+    for key, value in (("vdd", vdd), ("vddio", vddio), ("temp", temp)):
+        if value is not None:
+            command += ["--at", f"{key}={value}"]
     result = Result(name, bench)
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / name).mkdir(parents=True, exist_ok=True)
     (out / name / f"{bench}.log").write_text(completed.stdout + completed.stderr)
-    if completed.returncode != 0:
-        result.error = f"signoff sim exited {completed.returncode}"
+    # exit 1 is a missed row, which is recorded; a run that gave no figure is a failure
+    log = completed.stdout + completed.stderr
+    if completed.returncode not in (0, 1) or "not measured" in log:
+        result.error = f"signoff sim exited {completed.returncode} with no figure"
         return result
     try:
         result.figures = figures_of(folder)
     except RuntimeError as error:
         result.error = str(error)
+        return result
+    done.touch()
     return result
 
 
@@ -181,6 +192,8 @@ def main(argv=None):
     parser.add_argument("--record", default="doc/crossings.rst", help="the record to write")
     parser.add_argument("--only", nargs="+", metavar="CASE", help="some cases only")
     parser.add_argument("--benches", nargs="+", default=list(BENCHES), metavar="BENCH")
+    parser.add_argument("--keep", action="store_true",
+                        help="take the figures of runs that completed before, on the same cells")
     arguments = parser.parse_args(argv)
 
     global CASES
@@ -192,7 +205,7 @@ def main(argv=None):
     out = ROOT / arguments.out
     jobs = [(case, bench) for case in CASES for bench in arguments.benches]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(lambda job: run(job[0], job[1], out), jobs))
+        results = list(pool.map(lambda job: run(job[0], job[1], out, arguments.keep), jobs))
     misses = record(results, ROOT / arguments.record)
     for case, bench, row, text in misses:
         print(f"{case} {bench}: {row} {text}")

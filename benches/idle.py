@@ -36,7 +36,7 @@ def main():
     for early, late in found.values():
         print(f"current = {late:.4g}")
     for early, late in found.values():
-        print(f"window_change = {window_change(early, late):.4g}")
+        print(f"current_change = {window_change(early, late):.4g}")
 
 
 if __name__ == "__main__":

@@ -225,13 +225,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 900 0 0 {name=CSWITCH model=cap_mim_m3_1 
 C {devices/lab_pin.sym} 2200 870 0 0 {name=l161 sig_type=std_logic lab=switch_mid}
 C {devices/lab_pin.sym} 2200 930 0 0 {name=l162 sig_type=std_logic lab=VSS}
 T {holds switch_mid against the gate kick of XMTOP and XMKEEP} 2290 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=MDOWNC L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 100 0 0 {name=MDOWNC L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 70 0 0 {name=l163 sig_type=std_logic lab=string_top}
 C {devices/lab_pin.sym} 2580 100 2 0 {name=l164 sig_type=std_logic lab=VN}
 C {devices/lab_pin.sym} 2620 130 0 0 {name=l165 sig_type=std_logic lab=down_foot}
 C {devices/lab_pin.sym} 2620 100 0 0 {name=l166 sig_type=std_logic lab=down_foot}
-T {string pull-down, gated by shift_foot_a so it turns on only after the top switch is off, with or without VDD. Cascode in deep n-well, bulk on source.} 2690 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MDOWN L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {string pull-down, gated by shift_foot_a, with or without VDD. Cascode in deep n-well, bulk on source. shift_foot_a starts to rise while the top switch is still on, so the switch is long and the cascode wide: the crowbar current is then small and down_foot stays near VN less one threshold. CDOWN holds down_foot against the switch gate, which lifted it to 2.16 V.} 2690 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MDOWN L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 270 0 0 {name=l167 sig_type=std_logic lab=down_foot}
 C {devices/lab_pin.sym} 2580 300 2 0 {name=l168 sig_type=std_logic lab=shift_foot_a}
 C {devices/lab_pin.sym} 2620 330 0 0 {name=l169 sig_type=std_logic lab=VSS}
@@ -239,3 +239,18 @@ C {devices/lab_pin.sym} 2620 300 0 0 {name=l170 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=CTOP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 470 0 0 {name=l171 sig_type=std_logic lab=string_top}
 C {devices/lab_pin.sym} 2600 530 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 500 0 0 {name=CDOWN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 470 0 0 {name=l900 sig_type=std_logic lab=down_foot}
+C {devices/lab_pin.sym} 3000 530 0 0 {name=l901 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 100 0 0 {name=MLEAK L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3020 70 0 0 {name=l902 sig_type=std_logic lab=down_foot}
+C {devices/lab_pin.sym} 2980 100 2 0 {name=l903 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 130 0 0 {name=l904 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 100 0 0 {name=l905 sig_type=std_logic lab=VSS}
+T {off lvt leaker, a hundred times the cascode's own leakage, so down_foot rests about 0.2 V under VN instead of at VN, which left no room for the kicks on XMDOWN at VDDIO 3.6 V. Its nA come through the top switch and do not move the taps.} 3090 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=MCENB L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 270 0 0 {name=l906 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2980 300 2 0 {name=l907 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} 3020 330 0 0 {name=l908 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 300 0 0 {name=l909 sig_type=std_logic lab=VDD}
+T {channel capacitance on enable_b, inverted while it is low, so the inverter's own Miller charge does not pull it below VSS when EN falls; shift_foot_b rests near VN then, 2.09 V at VDDIO 3.6 V} 3090 290 0 0 0.2 0.2 {}

@@ -8,6 +8,7 @@ module controller (
     output logic       string_enable,
     output logic       ring_enable,
     output logic       compare_clock,
+    output logic       compare_select,
     output logic [2:0] ncode,
     output logic [2:0] pcode,
     output logic       output_enable,
@@ -18,33 +19,54 @@ module controller (
     localparam int WINDOW_CYCLES = 50;
     localparam int HOLD_CYCLES = 4;
 
+    // the divider taps settle through about 14 kOhm into the 2 pF comparator inputs, and
+    // calibration must end before 1.5 us
+    localparam int SETTLE_CYCLES = 8;
+
     localparam logic [2:0] SAFE_CODE = 3'd4;
 
     localparam logic [1:0] CLASS_LOW = 2'd0;
     localparam logic [1:0] CLASS_NOMINAL = 2'd1;
     localparam logic [1:0] CLASS_HIGH = 2'd2;
 
-    // fitted to the core_slew sweep of codes 1 to 7 (tt, ss, ff, sf, fs, ss at 0 C, ff at 70 C
-    // and 1.62 V) and the det_ring counts at the same conditions, aiming at 0.8 V/ns; each
-    // boundary sits where the unit slew times the code crosses 0.8 V/ns half a code away.
-    // ncode follows count_n alone in every class, because the pull-down's gate drive is VDD.
-    localparam logic [47:0] N_THRESHOLDS = {8'd255, 8'd188, 8'd124, 8'd88, 8'd65, 8'd49};
+    // code table, fitted by benches/code_table.py to schematic runs: det_count at tt, ss, ff, sf
+    // and fs, VDD 1.62, 1.74, 1.86 and 1.98 V, 0 and 70 C; core_unit at the same points and VDDIO
+    // 3.0, 3.14, 3.3, 3.45 and 3.6 V; ctl_slew at codes 2, 4 and 7, VDD 1.62 and 1.98 V, VDDIO
+    // 3.0 and 3.6 V, 0 and 70 C for the slew model, and ctl_slew at the chosen codes of the cases
+    // nearest the edges of 0.6 to 1.0 V/ns. A reading on a class boundary is fitted in both
+    // classes, and the aim is 0.8 V/ns.
 
-    // the pull-up's drive follows VDDIO and not VDD, so each class has its own count_p scale;
-    // low and high are fitted to one process corner each and are coarse
-    localparam logic [47:0] P_THRESHOLDS_LOW     = {8'd220, 8'd180, 8'd150, 8'd130, 8'd115, 8'd100};
-    localparam logic [47:0] P_THRESHOLDS_NOMINAL = {8'd175, 8'd132, 8'd114, 8'd104, 8'd97, 8'd93};
-    localparam logic [47:0] P_THRESHOLDS_HIGH    = {8'd255, 8'd200, 8'd95, 8'd85, 8'd75, 8'd65};
+    // ncode follows count_n, because the pull-down's gate drive is VDD like the ring's, with one
+    // row per vdd class, which parts a fast part at low VDD from a slow one at high VDD
+    localparam logic [143:0] N_THRESHOLDS = {
+        {8'd255, 8'd255, 8'd154, 8'd98, 8'd0, 8'd0},       // vdd high
+        {8'd255, 8'd255, 8'd156, 8'd115, 8'd0, 8'd0},      // vdd nominal
+        {8'd255, 8'd255, 8'd141, 8'd126, 8'd84, 8'd0}      // vdd low
+    };
 
-    // p/n count ratio limits in sixteenths; sf and fs lie at 0.73 and 1.18, inside both
-    // limits, so the correction acts only on a skew beyond the corners
-    localparam logic [4:0] SKEW_SLOW = 5'd11;
-    localparam logic [4:0] SKEW_FAST = 5'd21;
+    // pcode follows count_p + SKEW_WEIGHT/16 (count_p - count_n), one row per vddio and vdd
+    // class, because the pull-up's drive follows VDDIO and not VDD, and count_p alone is
+    // pulled by the NMOS speed at sf and fs
+    localparam int SKEW_WEIGHT = 20;
+    localparam logic [431:0] P_THRESHOLDS = {
+        {8'd255, 8'd255, 8'd255, 8'd162, 8'd0, 8'd0},      // vddio high, vdd high
+        {8'd255, 8'd255, 8'd255, 8'd136, 8'd0, 8'd0},      // vddio high, vdd nominal
+        {8'd255, 8'd255, 8'd255, 8'd117, 8'd0, 8'd0},      // vddio high, vdd low
+        {8'd255, 8'd255, 8'd255, 8'd190, 8'd108, 8'd0},    // vddio nominal, vdd high
+        {8'd255, 8'd255, 8'd255, 8'd169, 8'd95, 8'd0},     // vddio nominal, vdd nominal
+        {8'd255, 8'd255, 8'd255, 8'd150, 8'd80, 8'd0},     // vddio nominal, vdd low
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd169, 8'd113},  // vddio low, vdd high
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd150, 8'd99},   // vddio low, vdd nominal
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd141, 8'd83}    // vddio low, vdd low
+    };
 
-    typedef enum logic [1:0] {
+
+    typedef enum logic [2:0] {
         START,
         WINDOW,
         HOLD,
+        SETTLE,
+        DECIDE,
         FINISHED
     } phase_t;
 
@@ -58,27 +80,12 @@ module controller (
         return code;
     endfunction
 
-    function automatic logic [2:0] pcode_lookup(input logic [7:0] count_p, input logic [7:0] count_n,
-                                                input logic [1:0] vddio_class);
-        logic [2:0] code;
-        logic [12:0] scaled_p;
-        logic [12:0] slow_limit;
-        logic [12:0] fast_limit;
-
-        case (vddio_class)
-            CLASS_LOW:  code = code_from_count(count_p, P_THRESHOLDS_LOW);
-            CLASS_HIGH: code = code_from_count(count_p, P_THRESHOLDS_HIGH);
-            default:    code = code_from_count(count_p, P_THRESHOLDS_NOMINAL);
+    function automatic logic [1:0] decode_class(input logic high, input logic low);
+        case ({high, low})
+            2'b00:   return CLASS_LOW;
+            2'b11:   return CLASS_HIGH;
+            default: return CLASS_NOMINAL;
         endcase
-
-        scaled_p = {1'b0, count_p, 4'b0000};
-        slow_limit = SKEW_SLOW * count_n;
-        fast_limit = SKEW_FAST * count_n;
-        if (scaled_p < slow_limit && code != 3'd7)
-            code = code + 3'd1;
-        else if (scaled_p > fast_limit && code != 3'd1)
-            code = code - 3'd1;
-        return code;
     endfunction
 
     // reset release
@@ -98,8 +105,18 @@ module controller (
     logic [5:0] cycle;
     logic window;
     logic [1:0] vddio_class;
+    logic [1:0] vdd_class;
     logic [7:0] count_n;
     logic [7:0] count_p;
+
+    // pull-up speed from count_p, corrected by the p/n skew
+    logic signed [13:0] skew_term;
+    logic signed [13:0] corrected;
+    logic [7:0] pull_up_metric;
+
+    assign skew_term = ($signed({6'd0, count_p}) - $signed({6'd0, count_n})) * SKEW_WEIGHT;
+    assign corrected = $signed({6'd0, count_p}) + (skew_term >>> 4);
+    assign pull_up_metric = corrected < 0 ? 8'd0 : corrected > 255 ? 8'd255 : corrected[7:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -107,9 +124,11 @@ module controller (
             cycle <= '0;
             window <= 1'b0;
             vddio_class <= CLASS_NOMINAL;
+            vdd_class <= CLASS_NOMINAL;
             string_enable <= 1'b1;
             ring_enable <= 1'b0;
             compare_clock <= 1'b0;
+            compare_select <= 1'b0;
             ncode <= SAFE_CODE;
             pcode <= SAFE_CODE;
             output_enable <= 1'b0;
@@ -136,27 +155,43 @@ module controller (
                         compare_clock <= 1'b1;
                     end
 
+                // the strobe ends before the select moves, so its reset kick and the switch
+                // charge reach the taps on different edges
                 HOLD: begin
                     if (cycle == 0)
-                        case ({above_high_boundary, above_low_boundary})
-                            2'b00:   vddio_class <= CLASS_LOW;
-                            2'b11:   vddio_class <= CLASS_HIGH;
-                            default: vddio_class <= CLASS_NOMINAL;
-                        endcase
-
-                    // the ring counters are static by now, so reading them across domains is safe
+                        vddio_class <= decode_class(above_high_boundary, above_low_boundary);
+                    if (cycle == 1)
+                        compare_select <= 1'b1;
                     if (cycle == HOLD_CYCLES - 1) begin
-                        phase <= FINISHED;
-                        ncode <= code_from_count(count_n, N_THRESHOLDS);
-                        pcode <= pcode_lookup(count_p, count_n, vddio_class);
-                        string_enable <= 1'b0;
+                        phase <= SETTLE;
+                        cycle <= '0;
                         ring_enable <= 1'b0;
+                    end
+                end
+
+                SETTLE:
+                    if (cycle == SETTLE_CYCLES - 1) begin
+                        phase <= DECIDE;
+                        cycle <= '0;
+                        compare_clock <= 1'b1;
+                    end
+
+                // the ring counters are static by now, so reading them across domains is safe
+                DECIDE: begin
+                    if (cycle == 0)
+                        vdd_class <= decode_class(above_high_boundary, above_low_boundary);
+                    if (cycle == 1) begin
+                        phase <= FINISHED;
+                        ncode <= code_from_count(count_n, N_THRESHOLDS[48*vdd_class +: 48]);
+                        pcode <= code_from_count(pull_up_metric, P_THRESHOLDS[48*(3*vddio_class + vdd_class) +: 48]);
+                        string_enable <= 1'b0;
+                        compare_select <= 1'b0;
                         output_enable <= 1'b1;
                         done <= 1'b1;
                     end
                 end
 
-                FINISHED:
+                default:
                     cycle <= cycle;
             endcase
         end

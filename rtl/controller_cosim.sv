@@ -2,18 +2,18 @@
 
 module controller_cosim (
     input  logic [5:0]  in_bits,
-    output logic [10:0] out_bits
+    output logic [11:0] out_bits
 );
 
     // d_cosim starts every output at 0, so the bits whose reset value is 1 are sent inverted
     // and the deck inverts them back with ~ on the port, which makes the operating point
     // equal the reset state
-    localparam logic [10:0] RESET_VALUE = 11'b00_100_100_001;
+    localparam logic [11:0] RESET_VALUE = 12'b000_100_100_001;
 
     // the input bridges give x between their thresholds, and 0 to x to 1 would be two
     // rising edges, so each input holds its last known level
     logic [5:0] inputs;
-    logic [10:0] outputs;
+    logic [11:0] outputs;
 
     always @(in_bits)
         for (int i = 0; i < 6; i++)
@@ -35,7 +35,8 @@ module controller_cosim (
         .ncode(outputs[5:3]),
         .pcode(outputs[8:6]),
         .output_enable(outputs[9]),
-        .done(outputs[10])
+        .done(outputs[10]),
+        .compare_select(outputs[11])
     );
 
 endmodule

@@ -16,8 +16,10 @@ Xdet en vn vp tap_high tap_low vdd vddio vss vddio_detector
 Vref ref_source 0 1.5
 Rref ref_source vref 10k
 Xclock vss vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-Xhigh clk tap_high vref high_p high_n vdd vss strongarm
-Xlow clk tap_low vref low_p low_n vdd vss strongarm
+Xdivider en vdd_tap_low vdd_tap_high vdd vss vdd_divider
+Xselect vss tap_low tap_high vdd_tap_low vdd_tap_high compare_low compare_high vdd vss compare_select
+Xhigh clk compare_high vref high_p high_n vdd vss strongarm
+Xlow clk compare_low vref low_p low_n vdd vss strongarm
 Xload_high high_p vss vss vdd vdd above_high sky130_fd_sc_hd__buf_2
 Xload_low low_p vss vss vdd vdd above_low sky130_fd_sc_hd__buf_2
 

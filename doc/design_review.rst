@@ -99,3 +99,107 @@ with the corner, and every such figure is from the schematic.
      - medium
      - det_settle measures the settling of the string from taps at 0 V to 1 mV at every corner, at 0 and 70 C and at both VDDIO limits. The worst, 37.5 ms at sf, 0 C and 3.0 V, sets the published minimum reset low time of 40 ms.
      - row reset_settle on det_settle (schematic), every corner at 0 and 70 C and VDDIO 3.0 and 3.6 V.
+
+Second review
+-------------
+
+The first cut was then run at 14 crossings of the ranges and read as netlists and waveforms, and
+the revised plan for the drawn core was read once more. Cases DR13 to DR22 come from that review.
+Figures are from the schematic unless they are marked extracted, and each names its bench and
+conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR13
+     - 11 of 14 crossings exceed 2.2 V, up to 2.34 V: the predriver's delay1 dips 0.34 to 0.4 V
+       below ground, the level shifter's XM17 and XM1 reach 2.27 to 2.30 V, ring_p's nodes rise
+       0.2 V above VDD, ring_n's 16-device stacks swing 0.46 V below ground, and the string's
+       pull-down reaches 2.21 V. An interpolated 50 ps output grid read such spikes low.
+     - high
+     - Every bench writes the solver's own time points, and the stress log lists every device
+       above 2.2 V and the worst device of each block. The delay line carries gate loads and each
+       NAND takes its code bit at the foot. ring_n and ring_p have one short switch beside each
+       output over a device held on by a rail, so no inner node floats. The comparator latch has
+       no series stack, and the string's pull-down is longer with a wider cascode.
+     - core_stress at every corner: 1.99 to 2.18 V (sf worst). det_ring over ten corner and
+       supply crossings: 2.11 V worst. det_class: 2.12 to 2.13 V. det_stress: 2.153 V at ff and
+       2.162 V at ff, 1.62 V, 70 C, under the limit but over the 2.15 V aim. core_stress at the
+       crossings (doc/crossings.rst): VDDIO at 3.6 V leaves 2.21 to 2.43 V in the level shifter at
+       ss, sf and fs, held by the pending row stress_settled_io_high.
+   * - DR14
+     - At sf, VDD 1.62 V, VDDIO 3.0 V, 0 C the rise slew is 0.48 V/ns with PCODE already 7.
+     - high
+     - The shifter's output clamp takes its gate from VPS, a bias about 2 V below VDDIO made from
+       four lvt PMOS diodes in each shifter, so PG falls to VPS plus one threshold. The pull-up
+       switches were narrowed from 63 to 48 um, since the gate drive leaves width to spare.
+     - core_slew at PCODE 7, VDD 1.62 V, VDDIO 3.0 V: 0.80 V/ns at sf and 0.87 V/ns at ss, 0 C,
+       and 0.76 to 0.80 V/ns at 70 C. fs and ff at VDDIO 3.6 V, 0 C: PCODE 3 gives 0.69 V/ns. The
+       diode drop rises with VDDIO, which is the cause left open under DR13.
+   * - DR15
+     - PCODE 6 gives 0.50 V/ns at ss, 1.98 V, 3.0 V, 0 C and 1.14 V/ns at ff, 1.62 V, 3.0 V,
+       70 C, because both rings follow VDD and the pull-up does not.
+     - high
+     - vdd_divider and compare_select feed a divided VDD to the same two comparators 200 ns after
+       the VDDIO compare. PCODE is looked up from count_p plus 20/16 of (count_p less count_n), in
+       one row of thresholds per VDDIO class and VDD class, and NCODE from count_n in one row per
+       VDD class. Calibration takes 1.41 us.
+     - vclass at tt: VDD boundaries 1.738 and 1.857 V. benches/code_table.py over 840 edge cases
+       of the five processes, VDD 1.62 to 1.98 V, VDDIO 3.0 to 3.6 V, 0 and 70 C, from det_count,
+       core_unit and ctl_slew runs: 0.59 to 1.02 V/ns rising and 0.62 to 0.99 V/ns falling. The
+       driver bench at the crossings is recorded in doc/crossings.rst.
+   * - DR16
+     - Magic's source-drain coupling from PAD lifts an off unit's down_mid towards 2.3 V on a
+       rising edge.
+     - high
+     - A 0.2 pF MIM capacitor from each down_mid to VSS, drawn under its unit.
+     - core_stress at ff with 30 fF more from PAD to each down_mid: 2.141 V. Extracted core:
+       46 fF from PAD to each down_mid, layout_core_stress at ff 2.199 V.
+   * - DR17
+     - VP moves 49 to 56 mV an edge while VDDIO less VP is already 2.09 V static at 3.6 V, and
+       each ohm of route adds 2 to 5 mV.
+     - medium
+     - Taps at 0.575 and 0.43 of VDDIO, and part of the VN and VP decoupling inside the core.
+     - core_stress at ff: VN moves 50 mV, VP 58 mV, VDDIO less VP 2.052 V static.
+   * - DR18
+     - Magic's one-device-a-finger netlist would make the driver bench take 16 to 38 minutes a
+       corner.
+     - high
+     - layout/merge_fingers.py merges the fingers and parallel capacitors back into one device
+       per schematic device and keeps Magic's capacitance.
+     - Extracted driver bench at ss: 9 min 58 s wall, against 9 min 25 s for the schematic.
+   * - DR19
+     - Idle current 5.92 uA against 6 uA, measured while the taps still settle.
+     - medium
+     - The shifter's PG pull-up is a regular-Vt device, and the divider has 200 segments. The idle
+       bench holds each pad level 120 us and compares two windows 12 us apart.
+     - core_idle at ff, 70 C, 1.98 V, 3.6 V: 4.43 uA pad low, 3.37 uA pad high. idle bench and
+       row idle_settled in the last signoff run.
+   * - DR20
+     - core_stress and core_powerup listed their devices by hand, so a new device escaped the row
+       stress_settled.
+     - medium
+     - Both take their figure from measure.stress as a post script, from a save list that make
+       writes from the cells.
+     - row stress_settled at every corner.
+   * - DR21
+     - The weak-inversion string needs 37.5 ms to settle, which sets a 40 ms minimum reset.
+     - medium
+     - Deferred, as the review proposed. The comparator input pair's kick is 11 to 19 mV of
+       common mode on both inputs, and the select switches add 0.4 to 5.8 mV.
+     - det_settle at sf, 0 C, 3.0 V: 35.5 ms, held by the row reset_settle.
+   * - DR22
+     - Both stacks conduct together for about 1 ns on every falling edge at tt (1.7 to 2.3 pC),
+       and the pull-down current rises at 137 to 170 mA/ns.
+     - high
+     - The shifter releases PG sooner and NG rises over about a nanosecond through a weak last
+       PMOS in each segment.
+     - core_slew: overlap at most 0.11 pC (fs, 70 C, 3.0 V), VSS current rise 33 to 53 mA/ns and
+       VDDIO 20 to 49 mA/ns over 100 ps. The driver bench prints both per edge. The falling-edge
+       gate margin is only -0.01 to 0.22 ns at VDD 1.98 V and stays open.

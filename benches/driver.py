@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure.raw import read_raw
 from measure.stress import LIMIT, current_probe, flatten, output_switches, run_files, stress_of_run
 from measure.waves import (MeasurementError, bit_errors, crossings, delays, overlap_charge,
@@ -14,6 +16,11 @@ GUARD = 0.5e-9
 EDGE_WINDOW = 15e-9
 LOW_BOUNDARY = 3.14
 HIGH_BOUNDARY = 3.45
+VDD_LOW_BOUNDARY = 1.74
+VDD_HIGH_BOUNDARY = 1.86
+VDDIO_GUARD = 0.06
+VDD_GUARD = 0.03
+STROBE_GUARD = 1e-9
 
 
 def first_rise(time, values, level, after=0.0):
@@ -28,11 +35,19 @@ def code(waves, name, vdd):
     return sum(1 << bit for bit in range(3) if waves[f"{name}{bit}"][-1] > vdd / 2)
 
 
-def expected_class(vddio):
-    """0 low, 1 nominal, 2 high; None within 60 mV of a boundary, where mismatch may go either way."""
-    if min(abs(vddio - LOW_BOUNDARY), abs(vddio - HIGH_BOUNDARY)) < 0.06:
+def expected_class(supply, low, high, guard):
+    """0 low, 1 nominal, 2 high; None within guard of a boundary, where mismatch may go either way."""
+    if min(abs(supply - low), abs(supply - high)) < guard:
         return None
-    return int(vddio > LOW_BOUNDARY) + int(vddio > HIGH_BOUNDARY)
+    return int(supply > low) + int(supply > high)
+
+
+def read_class(waves, vdd, at):
+    """Class that the comparator latches hold at a time; 01 and 10 both read as nominal."""
+    time = waves.time
+    index = min(int(np.searchsorted(time, at)), len(time) - 1)
+    return (int(waves["xtop.above_low_boundary"][index] > vdd / 2)
+            + int(waves["xtop.above_high_boundary"][index] > vdd / 2))
 
 
 def figures(waves, vdd, vddio):
@@ -59,12 +74,21 @@ def figures(waves, vdd, vddio):
     found.append(("calibration_time", (done - release) * 1e6))
     found += [("ncode", code(waves, "ncode", vdd)), ("pcode", code(waves, "pcode", vdd))]
 
-    # class as the comparator latches hold it after the strobe; 01 and 10 both read as nominal
-    read = int(waves["xtop.above_low_boundary"][-1] > vdd / 2) + int(waves["xtop.above_high_boundary"][-1] > vdd / 2)
-    found.append(("vddio_class", read))
-    wanted = expected_class(vddio)
-    if wanted is not None:
-        found.append(("class_error", abs(read - wanted)))
+    # the latches hold the VDDIO class from the first strobe until the second, and the VDD
+    # class from the second strobe on
+    strobes = crossings(time, waves["xtop.compare_clock"], vdd / 2, "rise")
+    strobes = strobes[strobes > release]
+    if len(strobes) < 2:
+        raise MeasurementError(f"{len(strobes)} comparator strobes after reset release, two expected")
+    vddio_class = read_class(waves, vdd, strobes[1] - STROBE_GUARD)
+    vdd_class = read_class(waves, vdd, time[-1])
+    found += [("vddio_class", vddio_class), ("vdd_class", vdd_class)]
+    errors = [abs(read - wanted) for read, wanted in
+              ((vddio_class, expected_class(vddio, LOW_BOUNDARY, HIGH_BOUNDARY, VDDIO_GUARD)),
+               (vdd_class, expected_class(vdd, VDD_LOW_BOUNDARY, VDD_HIGH_BOUNDARY, VDD_GUARD)))
+              if wanted is not None]
+    if errors:
+        found.append(("class_error", sum(errors)))
     return found
 
 

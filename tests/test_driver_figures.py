@@ -28,7 +28,13 @@ def edge(start, level_from, level_to, slew):
     return [(start, level_from), (start + VDDIO / slew * 1e-9, level_to)]
 
 
-def bench(rise_slews, fall_slews, delay=3e-9, vddio_class=(1, 0), codes=(4, 3)):
+def latch(first, second):
+    """a comparator output holding first from the first strobe and second from the second"""
+    return pwl([(0, 0), (1.15e-6, 0), (1.1501e-6, VDD * first), (1.35e-6, VDD * first),
+                (1.3501e-6, VDD * second), (TIME[-1], VDD * second)])
+
+
+def bench(rise_slews, fall_slews, delay=3e-9, vddio_class=(1, 0), codes=(4, 3), vdd_class=(1, 0)):
     """four data bits 1 0 1 0 and the pad following them"""
     din = [(0, 0), (START, 0), (START + 0.1e-9, VDD), (START + BIT, VDD), (START + BIT + 0.1e-9, 0),
            (START + 2 * BIT, 0), (START + 2 * BIT + 0.1e-9, VDD), (START + 3 * BIT, VDD), (START + 3 * BIT + 0.1e-9, 0)]
@@ -42,8 +48,11 @@ def bench(rise_slews, fall_slews, delay=3e-9, vddio_class=(1, 0), codes=(4, 3)):
         "v(pad)": pwl(pad + [(TIME[-1], 0)]),
         "v(rst_n)": pwl([(0, 0), (100e-9, 0), (100.2e-9, VDD), (TIME[-1], VDD)]),
         "v(done)": pwl([(0, 0), (1.3e-6, 0), (1.3001e-6, VDD), (TIME[-1], VDD)]),
-        "v(xtop.above_low_boundary)": np.full_like(TIME, VDD * vddio_class[0]),
-        "v(xtop.above_high_boundary)": np.full_like(TIME, VDD * vddio_class[1]),
+        "v(xtop.compare_clock)": pwl([(0, 0), (1.149e-6, 0), (1.1491e-6, VDD), (1.169e-6, VDD),
+                                      (1.1691e-6, 0), (1.349e-6, 0), (1.3491e-6, VDD), (1.369e-6, VDD),
+                                      (1.3691e-6, 0), (TIME[-1], 0)]),
+        "v(xtop.above_low_boundary)": latch(vddio_class[0], vdd_class[0]),
+        "v(xtop.above_high_boundary)": latch(vddio_class[1], vdd_class[1]),
     }
     for name, value in zip(("ncode", "pcode"), codes):
         for bit in range(3):
@@ -84,12 +93,29 @@ def test_codes_are_read_bit_by_bit():
 
 @pytest.mark.parametrize("vddio, wanted", [(3.0, 0), (3.3, 1), (3.6, 2), (3.15, None), (3.44, None)])
 def test_expected_class(vddio, wanted):
-    assert driver.expected_class(vddio) == wanted
+    assert driver.expected_class(vddio, 3.14, 3.45, 0.06) == wanted
 
 
 def test_class_error_counts_a_misread():
     assert values(driver.figures(bench((0.8, 0.8), (0.8, 0.8), vddio_class=(1, 0)), VDD, VDDIO), "class_error") == [0]
     assert values(driver.figures(bench((0.8, 0.8), (0.8, 0.8), vddio_class=(1, 1)), VDD, VDDIO), "class_error") == [1]
+
+
+def test_each_class_is_read_after_its_own_strobe():
+    # VDDIO 3.0 V reads low before the second strobe and VDD 1.98 V reads high after it
+    found = driver.figures(bench((0.8, 0.8), (0.8, 0.8), vddio_class=(0, 0), vdd_class=(1, 1)), 1.98, 3.0)
+    assert values(found, "vddio_class") == [0]
+    assert values(found, "vdd_class") == [2]
+    assert values(found, "class_error") == [0]
+    swapped = driver.figures(bench((0.8, 0.8), (0.8, 0.8), vddio_class=(1, 1), vdd_class=(0, 0)), 1.98, 3.0)
+    assert values(swapped, "class_error") == [4]
+
+
+def test_a_missing_second_strobe_fails():
+    waves = bench((0.8, 0.8), (0.8, 0.8))
+    waves["v(xtop.compare_clock)"] = np.where(TIME < 1.2e-6, waves["v(xtop.compare_clock)"], 0.0)
+    with pytest.raises(MeasurementError, match="strobes"):
+        driver.figures(waves, VDD, VDDIO)
 
 
 def test_no_done_fails():

@@ -15,6 +15,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 # the shortest bench of each block, and the whole driver
 BENCHES = ("driver", "core_stress", "det_ring", "det_stress", "det_class")
 
+# benches on VDD alone, which signoff refuses a VDDIO for
+VDD_ONLY = {"det_ring"}
+
 # process, VDD, VDDIO and temperature at the crossings of the specification's ranges that the
 # five corners do not reach; the passive crossings are corners of benches/crossings.toml
 CASES = [
@@ -105,7 +108,7 @@ def run(case, bench, out, keep=False):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder), "-j", "1",
                "--schematic"]
     for key, value in (("vdd", vdd), ("vddio", vddio), ("temp", temp)):
-        if value is not None:
+        if value is not None and not (key == "vddio" and bench in VDD_ONLY):
             command += ["--at", f"{key}={value}"]
     result = Result(name, bench)
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -61,3 +61,29 @@ Each change is listed with the run that showed the need. All runs are of the sch
      - ncode from count_n alone, because the fit showed no class dependence of the pull-down.
        pcode from count_p on a scale of its class, with a P/N skew correction that acts beyond
        the sf and fs corners.
+   * - PG low level
+     - VP plus one lvt threshold
+     - VPS plus one lvt threshold, where VPS comes from four lvt PMOS diodes from VDDIO in each
+       shifter, shared by the three. At sf, 1.62 V, 3.0 V, 0 C code 7 rose from 0.48 to
+       0.80 V/ns (core_slew). The level shifter gains the port VPS.
+   * - Bias tap ratios
+     - VN at 0.58 and VP at 0.42 of VDDIO
+     - 0.575 and 0.43, from 200 segments of 20 um res_high_po, so that VDDIO less VP is 2.05 V
+       static at 3.6 V and the edge dip stays under the 2.15 V aim (core_stress, ff).
+   * - ring_n and ring_p
+     - 16 short devices in series a stage in ring_n
+     - one short switch beside each stage output over a device held on by a rail, with a MOS
+       gate capacitor setting the period, so no inner node floats (det_ring).
+   * - VDD class
+     - a divider compared on the same StrongARMs after the VDDIO compare
+     - 36 segments of res_high_po, about 78 kOhm, taps 31 and 29; PMOS input switches with
+       half-size dummies on the VDDIO side (compare_select); the second strobe comes 10 cycles
+       after compare_select rises, and calibration takes 1.41 us (ctl_cosim).
+   * - Pull-up code
+     - from both counts and the class
+     - from count_p plus 20/16 of (count_p less count_n), one row of thresholds per VDDIO class
+       and VDD class; the pull-down code has one row per VDD class (benches/code_table.py).
+   * - Extracted core
+     - the extracted core replaces driver_core and its wire-load estimates go
+     - signoff simulates the project's merged extraction in every bench. The estimates stay in
+       spice/driver_core.spice for schematic runs, and the LVS schematic leaves them out.

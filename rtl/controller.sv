@@ -20,7 +20,7 @@ module controller (
     localparam int HOLD_CYCLES = 4;
 
     // the divider taps settle through about 14 kOhm into the 2 pF comparator inputs, and
-    // calibration must end before 1.5 us
+    // calibration must end within 2 us of reset release
     localparam int SETTLE_CYCLES = 8;
 
     localparam logic [2:0] SAFE_CODE = 3'd4;

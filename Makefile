@@ -36,16 +36,21 @@ build/rtl/controller.vvp: $(RTL)
 # the node list that each bench saves for the stress measurement
 saves: $(SAVED_BENCHES:%=build/benches/%_saves.spice)
 
-build/benches/%_saves.spice: benches/%.sp benches/environment.spice spice/driver_top.spice spice/driver_core.spice $(CELL_NETLISTS) measure/saves.py measure/stress.py
+# the drawn core runs extracted and flat, or with --schematic as cells, so the list names the
+# nodes both ways; ngspice passes over a saved node that a run does not have, but a missing
+# device current voids the whole write, so currents are saved by their extracted names only
+build/benches/%_saves.spice: benches/%.sp benches/environment.spice spice/driver_top.spice spice/driver_core.spice $(CELL_NETLISTS) build/layout/driver_core.spice measure/saves.py measure/stress.py
 	@mkdir -p build/benches
 	@: > $@
-	$(PYTHON) -m measure.saves $< $(CELL_NETLISTS) $(KIT_CELLS) $(SAVE_FLAGS_$*) > $@.new
+	{ $(PYTHON) -m measure.saves $< $(CELL_NETLISTS) $(KIT_CELLS) && \
+	  $(PYTHON) -m measure.saves $< $(CELL_NETLISTS) $(KIT_CELLS) build/layout/driver_core.spice $(SAVE_FLAGS_$*); } > $@.new
 	mv $@.new $@
 
-build/benches/%_saves.spice: benches/blocks/%.sp spice/driver_core.spice $(CELL_NETLISTS) measure/saves.py measure/stress.py
+build/benches/%_saves.spice: benches/blocks/%.sp spice/driver_core.spice $(CELL_NETLISTS) build/layout/driver_core.spice measure/saves.py measure/stress.py
 	@mkdir -p build/benches
 	@: > $@
-	$(PYTHON) -m measure.saves $< $(CELL_NETLISTS) $(KIT_CELLS) > $@.new
+	{ $(PYTHON) -m measure.saves $< $(CELL_NETLISTS) $(KIT_CELLS) && \
+	  $(PYTHON) -m measure.saves $< $(CELL_NETLISTS) $(KIT_CELLS) build/layout/driver_core.spice; } > $@.new
 	mv $@.new $@
 
 test: all pytest signoff
@@ -66,3 +71,41 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# drawn core: the layout script writes the GDS, drc.tcl and extract.tcl run Magic's DRC and extraction,
+# netgen matches the merged devices, and the driver bench reruns on the extracted core
+CORE_CELLS := build/cells/predriver.spice build/cells/level_shifter.spice build/cells/output_stage.spice
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: core-layout core-lvs
+
+core-layout: build/gds/driver_core.gds
+
+build/gds/driver_core.gds: layout/driver_core.tcl
+	@mkdir -p build/layout
+	rm -rf build/layout/mag
+	cd build/layout && $(MAGIC) ../../layout/driver_core.tcl > build.log 2>&1
+	@test -s $@ || { echo "no GDS came out; see build/layout/build.log"; exit 1; }
+
+build/layout/driver_core_schematic.spice: spice/driver_core.spice $(CORE_CELLS)
+	@mkdir -p build/layout
+	{ grep -v '^[cC]' spice/driver_core.spice; cat $(CORE_CELLS); } > $@
+
+build/layout/drc.log: build/gds/driver_core.gds layout/drc.tcl
+	cd build/layout && $(MAGIC) ../../layout/drc.tcl > drc.log.new 2>&1
+	mv build/layout/drc.log.new $@
+	@grep '^drc errors: 0$$' $@ || { grep -A3 '^drc' $@; exit 1; }
+
+build/layout/driver_core_magic.spice: build/gds/driver_core.gds layout/extract.tcl
+	cd build/layout && $(MAGIC) ../../layout/extract.tcl > extract.log 2>&1
+	@test -s $@ || { echo "Magic extracted nothing; see build/layout/extract.log"; exit 1; }
+
+build/layout/driver_core.spice: build/layout/driver_core_magic.spice build/layout/driver_core_schematic.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< build/layout/driver_core_schematic.spice $@ --devices-only build/layout/driver_core_lvs.spice
+
+core-lvs: cells rtl saves build/layout/drc.log build/layout/driver_core.spice
+	cd build/layout && netgen -batch lvs "driver_core_lvs.spice driver_core" "driver_core_schematic.spice driver_core" \
+		$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs.out > netgen.log 2>&1
+	@grep -q 'Circuits match uniquely' build/layout/lvs.out || { tail -20 build/layout/lvs.out; exit 1; }
+	@echo "driver_core: DRC clean, LVS match"
+	signoff sim signoff/jarrah.toml driver --corner $(CORNER) --at vdd=$(VDD) --at vddio=$(VDDIO) --at temp=$(TEMP)

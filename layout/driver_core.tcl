@@ -507,6 +507,7 @@ set predriver_devices {
     {XM61 nfet_01v8 2 2 1 VSS delay1 VSS VSS}
     {XM62 nfet_01v8 1 1.5 1 VSS delay2 VSS VSS}
     {XM63 nfet_01v8 1 1.5 1 VSS delay3 VSS VSS}
+    {XM64 nfet_01v8 2 2 1 VSS data_b VSS VSS}
     {XM11 nfet_01v8 1.5 0.15 1 down_b_stack1 OE VSS VSS}
     {XM12 nfet_01v8 1.5 0.15 1 down_b_stack2 data_b down_b_stack1 VSS}
     {XM13 nfet_01v8 1.5 0.15 1 down_b data_b_late down_b_stack2 VSS}
@@ -521,6 +522,7 @@ set predriver_devices {
     {XM22 pfet_01v8 1 0.15 1 up_b DIN VDD VDD}
     {XM23 nfet_01v8 1 0.15 1 up up_b VSS VSS}
     {XM24 pfet_01v8 2 0.15 1 up up_b VDD VDD}
+    {XM65 nfet_01v8 2 2 1 VSS up_b VSS VSS}
     {XM25 nfet_01v8 1 0.15 1 NG0_b_stack1 NCODE0 VSS VSS}
     {XM26 nfet_01v8 1 0.15 1 NG0_b down NG0_b_stack1 VSS}
     {XM27 pfet_01v8 2 0.15 1 NG0_b down VDD VDD}
@@ -561,6 +563,29 @@ set predriver_devices {
 set predriver_ports {DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 NG0 NG1 NG2 PI0 PI1 PI2 PIB0 PIB1 PIB2 VDD VSS}
 
 set shifter_devices {
+    {XM12 pfet_01v8 0.42 1 1 VSS VP foot_a foot_a}
+    {XM13 pfet_01v8 0.42 1 1 VSS VP foot_b foot_b}
+    {XM14 pfet_01v8_lvt 0.42 2 1 VSS VP out_foot out_foot}
+    {XM19 pfet_01v8_hvt 0.42 1 1 vdd_missing VDD VN VN}
+    {XM16 pfet_01v8_lvt 200 0.35 40 out_center VPS OUT OUT}
+    {XM2 pfet_01v8_lvt 20 0.35 4 center_a VPS top_a top_a}
+    {XM6 pfet_01v8_lvt 30 0.35 6 center_b VPS top_b top_b}
+    {XM15 pfet_01v8 24 0.15 6 OUT top_b VDDIO VDDIO}
+    {XM1 pfet_01v8 0.8 0.15 1 top_a top_b VDDIO VDDIO}
+    {XM5 pfet_01v8 0.8 0.15 1 top_b top_a VDDIO VDDIO}
+    {XM4 nfet_01v8 1 0.15 1 foot_a IN VSS VSS}
+    {XM8 nfet_01v8 1 0.15 1 foot_b INB VSS VSS}
+    {XM18 nfet_01v8 4 0.15 1 out_foot IN VSS VSS}
+    {XM20 nfet_01v8 0.42 0.15 1 vdd_missing VDD VSS VSS}
+    {XM21 nfet_01v8 0.42 0.15 1 foot_b vdd_missing VSS VSS}
+    {XM44 nfet_01v8 2 2 1 VSS foot_a VSS VSS}
+    {XM45 nfet_01v8 2 2 1 VSS foot_b VSS VSS}
+    {XM10 nfet_01v8 0.42 1 1 VDDIO VN top_b top_b}
+    {XM9 nfet_01v8 0.42 1 1 VDDIO VN top_a top_a}
+    {XM3 nfet_01v8_lvt 20 0.15 4 center_a VN foot_a foot_a}
+    {XM7 nfet_01v8_lvt 20 0.15 4 center_b VN foot_b foot_b}
+    {XM17 nfet_01v8_lvt 200 0.15 40 out_center VN out_foot out_foot}
+    {XM11 nfet_01v8 0.42 8 1 VDDIO VN OUT OUT}
     {XM22 pfet_01v8_lvt 0.42 3 1 vps_diode1 vps_diode1 VDDIO VDDIO}
     {XM23 pfet_01v8_lvt 0.42 3 1 vps_diode2 vps_diode2 vps_diode1 vps_diode1}
     {XM24 pfet_01v8_lvt 0.42 3 1 vps_diode3 vps_diode3 vps_diode2 vps_diode2}
@@ -583,29 +608,6 @@ set shifter_devices {
     {XM41 pfet_01v8 0.42 10 1 vps_load16 VSS vps_load15 VPS}
     {XM42 pfet_01v8 0.42 10 1 vps_load17 VSS vps_load16 VPS}
     {XM43 pfet_01v8 0.42 10 1 VSS VSS vps_load17 VPS}
-    {XM12 pfet_01v8 0.42 1 1 VSS VP foot_a foot_a}
-    {XM13 pfet_01v8 0.42 1 1 VSS VP foot_b foot_b}
-    {XM14 pfet_01v8_lvt 0.42 2 1 VSS VP out_foot out_foot}
-    {XM19 pfet_01v8_hvt 0.42 1 1 vdd_missing VDD VN VN}
-    {XM16 pfet_01v8_lvt 100 0.35 20 out_center VPS OUT OUT}
-    {XM2 pfet_01v8_lvt 20 0.35 4 center_a VPS top_a top_a}
-    {XM6 pfet_01v8_lvt 30 0.35 6 center_b VPS top_b top_b}
-    {XM15 pfet_01v8 24 0.15 6 OUT top_b VDDIO VDDIO}
-    {XM1 pfet_01v8 0.8 0.15 1 top_a top_b VDDIO VDDIO}
-    {XM5 pfet_01v8 0.8 0.15 1 top_b top_a VDDIO VDDIO}
-    {XM4 nfet_01v8 1 0.15 1 foot_a IN VSS VSS}
-    {XM8 nfet_01v8 1 0.15 1 foot_b INB VSS VSS}
-    {XM18 nfet_01v8 4 0.15 1 out_foot IN VSS VSS}
-    {XM20 nfet_01v8 0.42 0.15 1 vdd_missing VDD VSS VSS}
-    {XM21 nfet_01v8 0.42 0.15 1 foot_b vdd_missing VSS VSS}
-    {XM44 nfet_01v8 2 2 1 VSS foot_a VSS VSS}
-    {XM45 nfet_01v8 2 2 1 VSS foot_b VSS VSS}
-    {XM10 nfet_01v8 0.42 1 1 VDDIO VN top_b top_b}
-    {XM9 nfet_01v8 0.42 1 1 VDDIO VN top_a top_a}
-    {XM3 nfet_01v8_lvt 20 0.15 4 center_a VN foot_a foot_a}
-    {XM7 nfet_01v8_lvt 20 0.15 4 center_b VN foot_b foot_b}
-    {XM17 nfet_01v8_lvt 200 0.15 40 out_center VN out_foot out_foot}
-    {XM11 nfet_01v8 0.42 8 1 VDDIO VN OUT OUT}
 }
 set shifter_ports {IN INB OUT VN VP VPS VDD VDDIO VSS}
 # the VPS capacitors, {top bottom count}, 20 x 20 um each
@@ -675,11 +677,16 @@ foreach {first count} {vps_diode 3 vps_load 17} {
     set y [expr {$y + 2 * $pitch}]
 }
 
+# the shifters' inputs, with a free track between each two
+foreach net {PI0 PI1 PI2 PIB0 PIB1 PIB2} {
+    bus $net $y [um 0.4]
+    set y [expr {$y + 2 * $pitch}]
+}
+
 # each shifter's latch and cascode nodes lie between quiet buses, since a few fF between
 # top_a and top_b or between center_a and center_b slows the latch
-foreach net {PI0 PI1 PI2 PIB0 PIB1 PIB2 vdd_missing - out_foot VPS out_center - foot_a VP foot_b -
-             center_a VN center_b - top_a VDDIO top_b} {
-    if {$net in {VDDIO VN VP VPS PI0 PI1 PI2 PIB0 PIB1 PIB2}} {
+foreach net {vdd_missing - out_foot VPS out_center - foot_a VP foot_b - center_a VN center_b - top_a VDDIO top_b} {
+    if {$net in {VDDIO VN VP VPS}} {
         bus $net $y [um 0.4]
     } elseif {$net ne "-"} {
         for {set k 0} {$k < 3} {incr k} { bus xshifter${k}_$net $y [um 0.4] }
@@ -688,8 +695,9 @@ foreach net {PI0 PI1 PI2 PIB0 PIB1 PIB2 vdd_missing - out_foot VPS out_center - 
 }
 
 # the predriver's own nodes, and the supplies that most straps reach, lie nearest row B, the
-# delay line's nearest of all since small devices drive it; one node of each code bit's gates
-# shares a track with its likes, whose spans do not overlap
+# delay line's nearest of all since small devices drive it, with a free track between two of
+# its nodes; one node of each code bit's gates shares a track with its likes, whose spans do
+# not overlap
 set shared {}
 foreach net $predriver_locals {
     if {[regexp {^(NG|PIB)[0-2](_.*)$} $net -> kind rest]} {
@@ -703,6 +711,7 @@ foreach net $predriver_locals {
 }
 foreach net [lreverse $predriver_locals] {
     if {![regexp {^(NG|PIB)[0-2]_} $net]} {
+        if {$net in {delay1 delay2 delay3 data_b}} { set y [expr {$y + $pitch}] }
         bus xpredriver_$net $y [um 0.4]
         set y [expr {$y + $pitch}]
     }
@@ -802,12 +811,23 @@ set well_end -1000000
 # the predriver's devices are small, so its row sits lower, closer to its nodes
 row [renamed $predriver_devices $predriver_ports $predriver_ports xpredriver] [expr {$row_b - [um 3.5]}] -1
 guard_strips $row_b -1
+
+# the three shifters side by side, nearest the predriver, and their bias chains after them,
+# since a chain joins only the shifter's bias and supply buses
+set chain [lsearch -index 0 $shifter_devices XM22]
+set chains {}
 set shifter_span {}
 for {set k 0} {$k < 3} {incr k} {
     set cursor [expr {$cursor + [um 3]}]
     set start $cursor
-    row [renamed $shifter_devices $shifter_ports [list PI$k PIB$k PG$k VN VP VPS VDD VDDIO VSS] xshifter$k] $row_b -1
+    set devices [renamed $shifter_devices $shifter_ports [list PI$k PIB$k PG$k VN VP VPS VDD VDDIO VSS] xshifter$k]
+    row [lrange $devices 0 [expr {$chain - 1}]] $row_b -1
     lappend shifter_span $start $cursor
+    lappend chains [lrange $devices $chain end]
+}
+foreach devices $chains {
+    set cursor [expr {$cursor + [um 3]}]
+    row $devices $row_b -1
 }
 
 # channel D above row B, and row N of the shifters' VPS capacitors facing it; links after
@@ -817,13 +837,14 @@ bus VPS [expr {$row_b + [um 8]}] [um 1]
 bus VDDIO [expr {$row_b + [um 10.1]}] [um 2]
 bus VSS [expr {$row_b + [um 12.9]}] [um 2]
 set row_n [expr {$row_b + [um 15.7]}]
+set place 0
 foreach {start end} $shifter_span {
     set x [expr {$end + [um 1.2]}]
     foreach net {VPS VDDIO VSS} {
         spine $net $x [um 0.8] B D
         set x [expr {$x + [um 1.3]}]
     }
-    set place $start
+    set place [expr {max($place, $start)}]
     set n 0
     foreach {top bottom count} $shifter_capacitors {
         for {set i 0} {$i < $count} {incr i} {

@@ -58,8 +58,11 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each judged whole; the limits files are included by them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/jarrah.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 sim: all
 	signoff sim signoff/jarrah.toml driver --corner $(CORNER) --at vdd=$(VDD) --at vddio=$(VDDIO) --at temp=$(TEMP)

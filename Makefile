@@ -61,8 +61,18 @@ pytest:
 # every configuration in signoff/, each judged whole; the limits files are included by them
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# the configurations run side by side, each into its own log, which is printed whole after all end
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/signoff_$$name.log; echo; \
+	  [ "$$(cat build/logs/signoff_$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 sim: all
 	signoff sim signoff/jarrah.toml driver --corner $(CORNER) --at vdd=$(VDD) --at vddio=$(VDDIO) --at temp=$(TEMP)

@@ -132,7 +132,9 @@ conditions.
        supply crossings: 2.11 V worst. det_class: 2.12 to 2.13 V. det_stress: 2.153 V at ff and
        2.162 V at ff, 1.62 V, 70 C, under the limit but over the 2.15 V aim. core_stress at the
        crossings (doc/crossings.rst): VDDIO at 3.6 V leaves 2.21 to 2.43 V in the level shifter at
-       ss, sf and fs, held by the pending row stress_settled_io_high.
+       ss, sf and fs, held by the pending row stress_settled_io_high. On the extracted core at ff
+       the shifter's foot and latch cascode reach 2.22 V (core_stress) and 2.23 V (driver bench),
+       also pending.
    * - DR14
      - At sf, VDD 1.62 V, VDDIO 3.0 V, 0 C the rise slew is 0.48 V/ns with PCODE already 7.
      - high
@@ -160,7 +162,8 @@ conditions.
      - high
      - A 0.2 pF MIM capacitor from each down_mid to VSS, drawn under its unit.
      - core_stress at ff with 30 fF more from PAD to each down_mid: 2.141 V. Extracted core:
-       46 fF from PAD to each down_mid, layout_core_stress at ff 2.199 V.
+       46 fF from PAD to each down_mid and 67 fF to each up_mid; core_stress on the extracted core
+       puts no output-stage device above 2.2 V at any corner, and its worst device is in a shifter.
    * - DR17
      - VP moves 49 to 56 mV an edge while VDDIO less VP is already 2.09 V static at 3.6 V, and
        each ohm of route adds 2 to 5 mV.
@@ -173,7 +176,9 @@ conditions.
      - high
      - layout/merge_fingers.py merges the fingers and parallel capacitors back into one device
        per schematic device and keeps Magic's capacitance.
-     - Extracted driver bench at ss: 9 min 58 s wall, against 9 min 25 s for the schematic.
+     - Extracted driver bench at ss: 9 min 58 s wall and 9 min 50 s of CPU, against 9 min 25 s
+       for the schematic, on a machine shared with other runs. The extracted core has 255 devices
+       from 1,782 fingers.
    * - DR19
      - Idle current 5.92 uA against 6 uA, measured while the taps still settle.
      - medium
@@ -203,3 +208,11 @@ conditions.
      - core_slew: overlap at most 0.11 pC (fs, 70 C, 3.0 V), VSS current rise 33 to 53 mA/ns and
        VDDIO 20 to 49 mA/ns over 100 ps. The driver bench prints both per edge. The falling-edge
        gate margin is only -0.01 to 0.22 ns at VDD 1.98 V and stays open.
+
+The drawn core added one case of its own. Its input-to-pad delay is 8.5 to 9.5 ns at tt, 9.5 to
+12.1 ns at ss and 6.8 to 7.2 ns at ff on the extracted core (driver bench), against 4.8 to 6.1 ns
+on the schematic, because the predriver's delay line and the shifters' latches are sized for the
+schematic's wire-load estimates and see 13 to 40 fF of drawn wiring on every node and 150 to
+233 fF on PG. Rerouting PI and PIB from about 200 to 60 fF moved the delay by under 0.05 ns, so
+the delay row stays pending until those devices are resized for the drawn loads
+(doc/failures/layout_wiring_delay.md).

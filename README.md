@@ -2,9 +2,10 @@
 
 jarrah-drive is a slew-controlled 3.3 V output driver for SKY130, built only from 1.8 V
 thin-oxide transistors stacked two high. After reset it measures NMOS and PMOS speed with two
-skewed ring oscillators, classes VDDIO with a PMOS string and two StrongARM comparators, and
-sets the codes of a binary-weighted 1:2:4 pull-up and pull-down, so that slew into a 20 pF pad
-stays within 0.5 to 1.2 V/ns at every corner. It then powers its detectors down and idles.
+skewed ring oscillators, classes VDDIO with a PMOS string and VDD with a resistor divider on the
+same two StrongARM comparators, and sets the codes of a binary-weighted 1:2:4 pull-up and
+pull-down, so that slew into a 20 pF pad stays within 0.5 to 1.2 V/ns at every corner. It then
+powers its detectors down and idles.
 
 The technique follows the dual N/P process detection and the stacked output stage of the
 tutorial on mixed-voltage I/O buffers (C.-C. Wang, "Tutorial: Design of High-Speed Nano-Scale
@@ -15,65 +16,43 @@ Steps 1, 2, 4 and 6).
              VDD domain (1.62 to 1.98 V)                      VDDIO domain (3.0 to 3.6 V, every device stacked)
  CLK  ─────►┌────────────┐◄── ring_n_clock ── ring_n (ring_enable)
  RST_N ────►│ controller │◄── ring_p_clock ── ring_p (ring_enable)
-            │ (d_cosim)  │◄── above_low_boundary, above_high_boundary ── strongarm x2 ◄── taps ── vddio_detector ◄── VDDIO
- VREF ──────┼────────────┼──────────────────────────────► strongarm x2 (INN)          (string_enable, top switch)
-            │            │── string_enable, ring_enable, compare_clock
+            │ (d_cosim)  │◄── above_low_boundary, above_high_boundary ── strongarm x2 ◄── compare_select ◄─┬─ taps ── vddio_detector ◄── VDDIO
+ VREF ──────┼────────────┼──────────────────────────────► strongarm x2 (INN)                              └─ taps ── vdd_divider ◄── VDD
+            │            │── string_enable, ring_enable, compare_clock, compare_select
             │            │── output_enable, NCODE[2:0], PCODE[2:0], DONE
             └────────────┘          │
  DIN ───────────────────────► predriver ──► NG[2:0] (0 to VDD) ─────────────────► output_stage ──► PAD ── 20 pF
                                     └─────► PI[2:0] ──► level_shifter x3 ──► PG[2:0] ───┘
                               bias_divider (VDDIO) ──► VN, VP cascode gates, MIM split to VDDIO and VSS
- driver_core = predriver + level shifters + output_stage
+ driver_core = predriver + level shifters (with their VPS bias) + output_stage, drawn in Magic
 ```
 
 ## Results
 
-Figures of the last whole `signoff run signoff/jarrah.toml` (through `make test`), every one of
-them simulated on the schematic with the controller under d_cosim. No layout is drawn yet, and
-the rows of the model, the controller's testbench and its flow have no bench yet.
+Figures from single runs of the driver bench through signoff sim on the extracted core (tt, ss, ff) and on the schematic (crossings in doc/crossings.rst); a whole signoff run of this revision has not completed yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| PRBS7 bit errors after calibration, every corner | 0 | 0 bits | all five | met |
-| 20 to 80% rise slew into 20 pF | 0.5 to 1.2 V/ns | 0.724 to 0.911 V/ns | tt, ff | met |
-| 20 to 80% fall slew into 20 pF | 0.5 to 1.2 V/ns | 0.638 to 0.875 V/ns | sf, tt | met |
-| input-to-pad delay, 50% to 50% | at most 7 ns | 3.97 ns | sf | met |
-| terminal voltage during calibration and PRBS7 | at most 2.2 V | 2.29 V | ff | missed |
-| terminal voltage through power-up, both orders | at most 2.2 V | 2.14 V | ff, VDDIO first | met |
-| terminal voltage in the core on edges after a 20 us static pad | at most 2.2 V | 2.19 V | ff | met |
-| idle current, ff, 70 C, top supplies | at most 6 uA | 5.92 uA | pad held low | met |
-| calibration time | at most 2 us | 1.21 us | every corner | met |
-| average power, 25 MHz into 20 pF | at most 12 mW | 7.65 mW | tt | met |
-| VDDIO low boundary, 16 mismatch samples | 3.0 to 3.3 V | 3.119 to 3.171 V | tt | met |
-| VDDIO high boundary, 16 mismatch samples | 3.3 to 3.6 V | 3.428 to 3.505 V | tt | met |
-| stretch: slew within 0.6 to 1.0 V/ns | 0.6 to 1.0 V/ns | 0.638 to 0.911 V/ns | sf, ff | met |
-| string settling to 1 mV (minimum reset low time) | at most 40 ms | 37.5 ms | sf, 0 C, 3.0 V | met |
-| VDDIO class read by the comparators | 0 errors | 0 | all five | met |
+| Row | Limit | tt (extracted) | ss (extracted) | ff (extracted) | Status |
+|---|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | met |
+| rise slew into 20 pF | 0.5 to 1.2 V/ns | 0.72 | 0.79 | 0.75 | met |
+| fall slew into 20 pF | 0.5 to 1.2 V/ns | 0.66 | 0.72 | 0.75 | met |
+| input-to-pad delay | at most 7 ns | 9.5 | 12.1 | 7.2 | missed, pending |
+| terminal voltage | at most 2.2 V | 2.04 | 2.07 | 2.23 | missed at ff, pending |
+| calibration time | at most 2 us | 1.41 | 1.41 | 1.41 | met |
+| codes (NCODE, PCODE) | | 4, 5 | 6, 7 | 3, 4 | |
 
-The stress row is missed at ff, where an inner node of a ring_n pull-down stack is coupled
-below ground as the ring stops and its top device sees 2.29 V. The next worst device in the same
-runs sees 2.14 V. Open items are listed in `signoff/pending`.
-
-## Codes chosen at the corners
-
-Driver bench, schematic, from the same run.
-
-| Corner | VDDIO class | NCODE | PCODE | Rise slew (V/ns) | Fall slew (V/ns) | Delay (ns) |
-|---|---|---|---|---|---|---|
-| tt | nominal | 4 | 4 | 0.72 | 0.79 | 3.61 |
-| ss | low | 6 | 7 | 0.76 | 0.82 | 3.96 |
-| ff | high | 3 | 3 | 0.91 | 0.87 | 2.92 |
-| sf | nominal | 3 | 7 | 0.78 | 0.64 | 3.97 |
-| fs | nominal | 4 | 3 | 0.85 | 0.72 | 3.46 |
+The drawn core (signoff/driver_core.toml) ended SIGNOFF PASS: zero DRC errors, an LVS match of 255 devices, both slew rows and the planted layout fault. Open items are in `signoff/pending`.
 
 ## Operation
 
 RST_N must stay low for at least 40 ms after both supplies are up. While reset is held the
-controller keeps the detector string on, so that its taps settle; the slowest case is sf at 0 C
-and VDDIO 3.0 V (det_settle, schematic). After RST_N rises the controller counts both rings over
-50 cycles of the 50 MHz clock, strobes the comparators, looks the codes up, switches the rings and
-the string off and raises DONE and the output enable, 1.21 us after the release at every corner
-(driver bench, schematic).
+controller keeps the detector string and the VDD divider on, so that the string's taps settle;
+the slowest case is sf at 0 C and VDDIO 3.0 V (35.5 ms, det_settle, schematic). After RST_N
+rises the controller counts both rings over 50 cycles of the 50 MHz clock and strobes the
+comparators on the VDDIO taps. It then raises compare_select, which switches the comparator
+inputs to the VDD divider's taps, and strobes again 10 cycles later. It looks the codes up,
+switches the rings, the string and the divider off, and raises DONE and the output enable,
+1.41 us after the release (ctl_cosim and the driver bench, schematic).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -86,30 +65,48 @@ the string off and raises DONE and the output enable, 1.21 us after the release 
 | NCODE[2:0], PCODE[2:0] | output | chosen pull-down and pull-up codes, 1 to 7 |
 | VDD, VDDIO, VSS | supply | 1.62 to 1.98 V, 3.0 to 3.6 V, ground |
 
-The VDDIO class is read from two taps of a string of 23 diode-connected PMOS. TAP_LOW_BOUNDARY
-(node 11) crosses VREF at about 3.14 V and TAP_HIGH_BOUNDARY (node 10) at about 3.45 V. The
-controller decodes (above_high_boundary, above_low_boundary) as 00 low, 01 nominal and 11 high,
-and takes the impossible 10 as nominal. The pull-down code follows the NMOS ring count alone,
-and the pull-up code follows the PMOS ring count on a scale of its VDDIO class, with a correction
-for P/N skew beyond the sf and fs corners.
+Each class is decoded from (above_high_boundary, above_low_boundary) as 00 low, 01 nominal and
+11 high, and the impossible 10 reads as nominal.
+
+| Class | Tap | Crosses VREF at |
+|---|---|---|
+| VDDIO low to nominal | node 11 of the 23-device PMOS string | 3.14 V |
+| VDDIO nominal to high | node 10 of the string | 3.45 V |
+| VDD low to nominal | tap 31 of the 36-segment divider | 1.74 V |
+| VDD nominal to high | tap 29 of the divider | 1.86 V |
+
+NCODE follows the ring_n count, with one row of thresholds for each VDD class. PCODE follows
+count_p plus 20/16 of (count_p less count_n), which takes out the NMOS part of ring_p's count,
+with one row of thresholds for each VDDIO class and VDD class. The thresholds were fitted by
+benches/code_table.py to schematic runs over the five processes, VDD 1.62 to 1.98 V, VDDIO 3.0 to
+3.6 V and 0 and 70 C, and the runs are named beside them in rtl/controller.sv.
+
+The level shifters pull PG down to a bias VPS plus one lvt threshold. VPS is made in each shifter
+by four lvt PMOS diodes from VDDIO, so the pull-up's gate drive grows where the PMOS is slow. The
+cascode gates come from a res_high_po divider at 0.575 (VN) and 0.43 (VP) of VDDIO, decoupled by
+MIM capacitors split to VDDIO and VSS, part of them inside the drawn core.
 
 ## Running
 
-A fresh machine needs the tools of the image (ngspice, xschem, Icarus Verilog, Yosys and the
-SKY130 PDK under `PDK_ROOT`), Python with the packages in `requirements.txt`, and `signoff`,
-the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+A fresh machine needs the tools of the image (ngspice, xschem, Icarus Verilog, Yosys, Magic,
+netgen and the SKY130 PDK under `PDK_ROOT`), Python with the packages in `requirements.txt`, and
+`signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is
+signed off.
 
 ```
 python3 -m pip install -r requirements.txt
-make sim CORNER=tt VDD=1.8 VDDIO=3.3 TEMP=25
+make sim CORNER=ss VDD=1.62 VDDIO=3.0 TEMP=0
 make test
 ```
 
-`make sim` netlists the schematics, compiles the controller, calibrates the whole driver on
-transistors with the controller under d_cosim, sends 127 bits of PRBS7 at 50 Mb/s into the pad
-and prints slew, delay, the chosen codes, the VDDIO class and the worst device stress.
-`make test` runs the measurement tests with pytest and then `signoff run` on each configuration
-in `signoff/`. Items that are not met yet are listed in `signoff/pending`, which CI prints.
+| Target | What it does |
+|---|---|
+| `make sim` | calibrates the whole driver on transistors with the controller under d_cosim, sends 127 bits of PRBS7 at 50 Mb/s into the pad and prints slew, delay, the chosen codes, both classes, overlap charge and supply current rise per edge, and the worst device stress |
+| `make test` | the measurement tests with pytest, then `signoff run` on each configuration in `signoff/` |
+| `make core-lvs` | draws the driver core with layout/driver_core.tcl, runs Magic's DRC, extracts capacitance, matches with netgen, merges the fingers, and reruns the driver bench on the extracted core at CORNER, VDD, VDDIO and TEMP |
+| `make crossings` | the driver bench and each block's shortest bench at the crossings of the ranges that the corners miss; writes doc/crossings.rst |
+
+Items that are not met yet are listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -117,14 +114,15 @@ in `signoff/`. Items that are not met yet are listed in `signoff/pending`, which
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
 | `spice/` | `driver_core` and `driver_top` as hand-written SPICE |
+| `layout/` | the Magic script of the drawn core, its DRC and extraction scripts, and the finger merge |
 | `rtl/` | the controller and its d_cosim wrapper |
-| `benches/` | ngspice benches of the specification's rows, and their measurement scripts |
-| `benches/blocks/` | block benches used in design and in the design review |
-| `measure/` | raw-file reader, edge, bit-error, current and stress measurements |
-| `tests/` | pytest tests of the measurements; `tests/cases/` holds their inputs |
-| `signoff/` | the locked limits, the configuration and the list of open items |
-| `doc/` | design review, design notes and records of design failures |
+| `benches/` | ngspice benches of the specification's rows, their measurement scripts, the code-table fit and the crossings runner |
+| `benches/blocks/` | block benches used in design, in rows and in the design review |
+| `measure/` | raw-file reader, edge, current, bit-error and stress measurements |
+| `tests/` | pytest tests of the measurements; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| `signoff/` | the locked limits, the configurations and the list of open items |
+| `doc/` | design review, crossings record, design notes, records of design failures and the layout picture |
 
-The design review and its runs are in `doc/design_review.rst`, departures from the plan in
-`doc/plan_changes.rst`, and each design failure met so far, with its cause and fix, in
-`doc/failures/`.
+The design review and its runs are in `doc/design_review.rst`, the crossings in
+`doc/crossings.rst`, departures from the plan in `doc/plan_changes.rst`, and each design failure
+met so far, with its cause and fix, in `doc/failures/`.

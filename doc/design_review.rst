@@ -196,9 +196,10 @@ conditions.
    * - DR21
      - The weak-inversion string needs 37.5 ms to settle, which sets a 40 ms minimum reset.
      - medium
-     - Deferred, as the review proposed. The comparator input pair's kick is 11 to 19 mV of
-       common mode on both inputs, and the select switches add 0.4 to 5.8 mV.
-     - det_settle at sf, 0 C, 3.0 V: 35.5 ms, held by the row reset_settle.
+     - Deferred. Isolation switches in the comparator now hold its kick on a tap to 0.7 to
+       1.5 mV, but each input still carries 2 pF in all, and the select switches add 0.4 to
+       5.8 mV.
+     - det_settle at sf, 0 C, 3.0 V: 35.0 ms, held by the row reset_settle.
    * - DR22
      - Both stacks conduct together for about 1 ns on every falling edge at tt (1.7 to 2.3 pC),
        and the pull-down current rises at 137 to 170 mA/ns.

@@ -38,8 +38,10 @@ Each change is listed with the run that showed the need. All runs are of the sch
        and fs within 1% of tt (det_ring).
    * - StrongARM inputs
      - kick under 5 mV by tap capacitance or a preamplifier
-     - a 2 pF MIM on each input of the comparator. VREF through 10 kOhm could not supply the
-       input pair's charge, and every decision came out high (vclass).
+     - 2 pF of MIM on each input of the comparator. VREF through 10 kOhm could not supply the
+       input pair's charge, and every decision came out high (vclass). Half of it now sits on
+       the input gate behind a PMOS switch that opens on the strobe, which holds the kick on a
+       tap to 0.7 to 1.5 mV (det_class).
    * - Detector shifter
      - an enable shifter that rests at VDDIO
      - NMOS cascodes with bulk on source in deep n-well, MIM on the foot nodes, and followers

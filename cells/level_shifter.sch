@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} -300 -400 0 0 {name=p0 lab=IN}
 C {devices/ipin.sym} -300 -370 0 0 {name=p1 lab=INB}
 C {devices/opin.sym} -300 -340 0 0 {name=p2 lab=OUT}
+C {devices/opin.sym} -300 -325 0 0 {name=p9 lab=OFF}
 C {devices/ipin.sym} -300 -310 0 0 {name=p3 lab=VN}
 C {devices/ipin.sym} -300 -280 0 0 {name=p4 lab=VP}
 C {devices/iopin.sym} -300 -250 0 0 {name=p5 lab=VPS}
@@ -14,7 +15,7 @@ C {devices/iopin.sym} -300 -220 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -300 -190 0 0 {name=p7 lab=VDDIO}
 C {devices/iopin.sym} -300 -160 0 0 {name=p8 lab=VSS}
 T {latch with lvt pmos clamps at VPS over nmos cascodes at VN} 0 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 300 0 0 {name=M1 L=0.15 W=0.8 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 120 300 0 0 {name=M1 L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 270 0 0 {name=l1 lab=VDDIO}
 C {devices/lab_pin.sym} 140 330 0 0 {name=l2 lab=top_a}
 C {devices/lab_pin.sym} 100 300 0 0 {name=l3 lab=top_b}
@@ -32,12 +33,12 @@ C {devices/lab_pin.sym} 380 330 0 0 {name=l10 lab=foot_a}
 C {devices/lab_pin.sym} 340 300 0 0 {name=l11 lab=VN}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l12 lab=foot_a}
 T {wide, so its overdrive and its drain-source as the foot falls stay small} 340 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 270 0 0 {name=l13 lab=foot_a}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 460 300 0 0 {name=l15 lab=IN}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M5 L=0.15 W=0.8 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M5 L=0.15 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l17 lab=VDDIO}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l18 lab=top_b}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l19 lab=top_a}
@@ -52,18 +53,18 @@ C {devices/lab_pin.sym} 860 270 0 0 {name=l25 lab=center_b}
 C {devices/lab_pin.sym} 860 330 0 0 {name=l26 lab=foot_b}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l27 lab=VN}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l28 lab=foot_b}
-C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 270 0 0 {name=l29 lab=foot_b}
 C {devices/lab_pin.sym} 980 330 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l31 lab=INB}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 300 0 0 {name=M44 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 300 0 0 {name=M44 L=2 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 1060 300 0 0 {name=l35 lab=foot_a}
 C {devices/lab_pin.sym} 1100 300 0 0 {name=l36 lab=VSS}
 T {gate load on each foot, so the center's rise cannot couple a foot past VN} 1060 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M45 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M45 L=2 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l39 lab=foot_b}
@@ -103,7 +104,7 @@ C {devices/lab_pin.sym} 700 600 0 0 {name=l63 lab=VP}
 C {devices/lab_pin.sym} 740 600 0 0 {name=l64 lab=out_foot}
 T {lvt, so out_foot is held below 2.2 V while the output branch charges it at power-up} 700 645 0 0 0.15 0.15 {}
 T {output branch: OUT falls to VPS plus one lvt threshold, about 2 V below VDDIO at every corner} 0 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 900 0 0 {name=M15 L=0.15 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 120 900 0 0 {name=M15 L=0.15 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 870 0 0 {name=l65 lab=VDDIO}
 C {devices/lab_pin.sym} 140 930 0 0 {name=l66 lab=OUT}
 C {devices/lab_pin.sym} 100 900 0 0 {name=l67 lab=top_b}
@@ -277,3 +278,66 @@ C {devices/lab_pin.sym} 720 2130 0 0 {name=l192 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2100 0 0 {name=C7 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 2070 0 0 {name=l193 lab=VPS}
 C {devices/lab_pin.sym} 840 2130 0 0 {name=l194 lab=VSS}
+T {release sense: OFF rises once PG is within about a threshold of VDDIO, so the pull-down waits for the pull-up itself} 0 2310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 2400 0 0 {name=M46 L=0.6 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 140 2370 0 0 {name=l195 lab=VDDIO}
+C {devices/lab_pin.sym} 140 2430 0 0 {name=l196 lab=sense_top}
+C {devices/lab_pin.sym} 100 2400 0 0 {name=l197 lab=OUT}
+C {devices/lab_pin.sym} 140 2400 0 0 {name=l198 lab=VDDIO}
+T {replica of a pull-up switch, so the sense follows the switches across process and supplies} 100 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2400 0 0 {name=M47 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 260 2370 0 0 {name=l199 lab=sense_top}
+C {devices/lab_pin.sym} 260 2430 0 0 {name=l200 lab=sense_mid}
+C {devices/lab_pin.sym} 220 2400 0 0 {name=l201 lab=VP}
+C {devices/lab_pin.sym} 260 2400 0 0 {name=l202 lab=sense_top}
+T {cascode at VP in its own well, so leakage cannot lift sense_top past VP plus a threshold} 220 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2400 0 0 {name=M48 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 380 2370 0 0 {name=l203 lab=sense_low}
+C {devices/lab_pin.sym} 380 2430 0 0 {name=l204 lab=sense}
+C {devices/lab_pin.sym} 340 2400 0 0 {name=l205 lab=VDD}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l206 lab=VSS}
+T {keeps sense below VDD} 340 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2400 0 0 {name=M49 L=0.5 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 2370 0 0 {name=l207 lab=sense}
+C {devices/lab_pin.sym} 500 2430 0 0 {name=l208 lab=sense_foot}
+C {devices/lab_pin.sym} 460 2400 0 0 {name=l209 lab=VP}
+C {devices/lab_pin.sym} 500 2400 0 0 {name=l210 lab=VSS}
+T {biased from VP, not switched from VDD, so the release threshold holds at high VDD; loses to the replica until PG is nearly at VDDIO} 460 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2400 0 0 {name=M50 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2370 0 0 {name=l211 lab=VDD}
+C {devices/lab_pin.sym} 620 2430 0 0 {name=l212 lab=sense}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=l213 lab=OFF}
+C {devices/lab_pin.sym} 620 2400 0 0 {name=l214 lab=VDD}
+T {weak keeper, restores sense to VDD so the inverter draws no current} 580 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 2400 0 0 {name=M51 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 740 2370 0 0 {name=l215 lab=OFF}
+C {devices/lab_pin.sym} 740 2430 0 0 {name=l216 lab=VSS}
+C {devices/lab_pin.sym} 700 2400 0 0 {name=l217 lab=sense}
+C {devices/lab_pin.sym} 740 2400 0 0 {name=l218 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2400 0 0 {name=M52 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 2370 0 0 {name=l219 lab=VDD}
+C {devices/lab_pin.sym} 860 2430 0 0 {name=l220 lab=OFF}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l221 lab=sense}
+C {devices/lab_pin.sym} 860 2400 0 0 {name=l222 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2400 0 0 {name=M53 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 2370 0 0 {name=l223 lab=sense_foot}
+C {devices/lab_pin.sym} 980 2430 0 0 {name=l224 lab=VSS}
+C {devices/lab_pin.sym} 940 2400 0 0 {name=l225 lab=INB}
+C {devices/lab_pin.sym} 980 2400 0 0 {name=l226 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 2400 0 0 {name=M54 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2370 0 0 {name=l227 lab=sense_mid}
+C {devices/lab_pin.sym} 1100 2430 0 0 {name=l228 lab=sense_low}
+C {devices/lab_pin.sym} 1060 2400 0 0 {name=l229 lab=VN}
+C {devices/lab_pin.sym} 1100 2400 0 0 {name=l230 lab=VSS}
+T {cascode at VN, so the VDD clamp below never holds more than VN from its drain} 1060 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=M55 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2370 0 0 {name=l231 lab=VDDIO}
+C {devices/lab_pin.sym} 1220 2430 0 0 {name=l232 lab=sense_top}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=l233 lab=VN}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=l234 lab=VSS}
+T {keeper holds sense_top above VN less a threshold while the replica is off, as on the latch tops} 1180 2445 0 0 0.15 0.15 {}
+T {stronger than M1, because it also charges M15 and the b cascodes on a rising edge} 580 345 0 0 0.15 0.15 {}
+T {2 um feet: enough for the drawn latch loads; wider ones pull the centers under ground on an edge} 460 375 0 0 0.15 0.15 {}
+T {48 um, so PG is released within the sense wait without loading top_b past the rise delay} 100 985 0 0 0.15 0.15 {}
+T {wide, so sense sits near VDD less a threshold while the replica conducts} 340 2460 0 0 0.15 0.15 {}
+T {lvt, so OFF rises only once sense falls well under that level} 700 2445 0 0 0.15 0.15 {}

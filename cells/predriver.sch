@@ -21,9 +21,12 @@ C {devices/opin.sym} -300 -10 0 0 {name=p13 lab=PI2}
 C {devices/opin.sym} -300 20 0 0 {name=p14 lab=PIB0}
 C {devices/opin.sym} -300 50 0 0 {name=p15 lab=PIB1}
 C {devices/opin.sym} -300 80 0 0 {name=p16 lab=PIB2}
+C {devices/ipin.sym} -300 90 0 0 {name=p19 lab=OFF0}
+C {devices/ipin.sym} -300 100 0 0 {name=p20 lab=OFF1}
+C {devices/ipin.sym} -300 105 0 0 {name=p21 lab=OFF2}
 C {devices/iopin.sym} -300 110 0 0 {name=p17 lab=VDD}
 C {devices/iopin.sym} -300 140 0 0 {name=p18 lab=VSS}
-T {pull-down turn-on waits for the delay line, which covers the shifter turn-off} 0 210 0 0 0.2 0.2 {}
+T {pull-down turn-on waits until every shifter reports its pull-up off} 0 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 300 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 270 0 0 {name=l1 lab=data_b}
 C {devices/lab_pin.sym} 140 330 0 0 {name=l2 lab=VSS}
@@ -34,64 +37,6 @@ C {devices/lab_pin.sym} 260 270 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 260 330 0 0 {name=l6 lab=data_b}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l7 lab=DIN}
 C {devices/lab_pin.sym} 260 300 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=M3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 270 0 0 {name=l9 lab=delay1}
-C {devices/lab_pin.sym} 380 330 0 0 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} 340 300 0 0 {name=l11 lab=data_b}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 300 0 0 {name=M4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 270 0 0 {name=l13 lab=VDD}
-C {devices/lab_pin.sym} 500 330 0 0 {name=l14 lab=delay1}
-C {devices/lab_pin.sym} 460 300 0 0 {name=l15 lab=data_b}
-C {devices/lab_pin.sym} 500 300 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M5 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l17 lab=delay2}
-C {devices/lab_pin.sym} 620 330 0 0 {name=l18 lab=VSS}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l19 lab=delay1}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 300 0 0 {name=M6 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 270 0 0 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 740 330 0 0 {name=l22 lab=delay2}
-C {devices/lab_pin.sym} 700 300 0 0 {name=l23 lab=delay1}
-C {devices/lab_pin.sym} 740 300 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 840 300 0 0 {name=M7 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 270 0 0 {name=l25 lab=delay3}
-C {devices/lab_pin.sym} 860 330 0 0 {name=l26 lab=VSS}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l27 lab=delay2}
-C {devices/lab_pin.sym} 860 300 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 960 300 0 0 {name=M8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 270 0 0 {name=l29 lab=VDD}
-C {devices/lab_pin.sym} 980 330 0 0 {name=l30 lab=delay3}
-C {devices/lab_pin.sym} 940 300 0 0 {name=l31 lab=delay2}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 300 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 270 0 0 {name=l33 lab=data_b_late}
-C {devices/lab_pin.sym} 1100 330 0 0 {name=l34 lab=VSS}
-C {devices/lab_pin.sym} 1060 300 0 0 {name=l35 lab=delay3}
-C {devices/lab_pin.sym} 1100 300 0 0 {name=l36 lab=VSS}
-T {last stage at full strength, so that the kick from down_b cannot lift data_b_late above VDD} 1060 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 270 0 0 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 1220 330 0 0 {name=l38 lab=data_b_late}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l39 lab=delay3}
-C {devices/lab_pin.sym} 1220 300 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 300 0 0 {name=M61 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1340 270 0 0 {name=l41 lab=VSS}
-C {devices/lab_pin.sym} 1340 330 0 0 {name=l42 lab=VSS}
-C {devices/lab_pin.sym} 1300 300 0 0 {name=l43 lab=delay1}
-C {devices/lab_pin.sym} 1340 300 0 0 {name=l44 lab=VSS}
-T {gate load, so the data_b edge couples less than 0.1 V past a rail onto delay1} 1300 375 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 300 0 0 {name=M62 L=1.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 270 0 0 {name=l45 lab=VSS}
-C {devices/lab_pin.sym} 1460 330 0 0 {name=l46 lab=VSS}
-C {devices/lab_pin.sym} 1420 300 0 0 {name=l47 lab=delay2}
-C {devices/lab_pin.sym} 1460 300 0 0 {name=l48 lab=VSS}
-T {gate loads set the line's delay, which covers the shifter release} 1420 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 300 0 0 {name=M63 L=1.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 270 0 0 {name=l49 lab=VSS}
-C {devices/lab_pin.sym} 1580 330 0 0 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 1540 300 0 0 {name=l51 lab=delay3}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 300 0 0 {name=M64 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l54 lab=VSS}
@@ -99,20 +44,20 @@ C {devices/lab_pin.sym} 1660 300 0 0 {name=l55 lab=data_b}
 C {devices/lab_pin.sym} 1700 300 0 0 {name=l56 lab=VSS}
 T {gate loads on the two nodes that DIN drives, so a 5 ps DIN edge couples less than 0.15 V past a rail} 1660 375 0 0 0.15 0.15 {}
 T {pull-down and pull-up enables} 0 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 600 0 0 {name=M11 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 600 0 0 {name=M11 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 570 0 0 {name=l57 lab=down_b_stack1}
 C {devices/lab_pin.sym} 140 630 0 0 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 100 600 0 0 {name=l59 lab=OE}
 C {devices/lab_pin.sym} 140 600 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M12 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 570 0 0 {name=l61 lab=down_b_stack2}
+C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M12 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 570 0 0 {name=l61 lab=down_b}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l62 lab=down_b_stack1}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l63 lab=data_b}
 C {devices/lab_pin.sym} 260 600 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=M13 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 570 0 0 {name=l65 lab=down_b}
-C {devices/lab_pin.sym} 380 630 0 0 {name=l66 lab=down_b_stack2}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l67 lab=data_b_late}
+C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 570 0 0 {name=l65 lab=down}
+C {devices/lab_pin.sym} 380 630 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l67 lab=ready_b}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l68 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 480 600 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 570 0 0 {name=l69 lab=VDD}
@@ -125,47 +70,47 @@ C {devices/lab_pin.sym} 620 630 0 0 {name=l74 lab=down_b}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l75 lab=data_b}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l76 lab=VDD}
 T {fast pull-down turn-off on a rising edge} 580 675 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 570 0 0 {name=l77 lab=VDD}
-C {devices/lab_pin.sym} 740 630 0 0 {name=l78 lab=down_b}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l79 lab=data_b_late}
+C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=M16 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 570 0 0 {name=l77 lab=down_stack}
+C {devices/lab_pin.sym} 740 630 0 0 {name=l78 lab=down}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l79 lab=ready_b}
 C {devices/lab_pin.sym} 740 600 0 0 {name=l80 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 840 600 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 570 0 0 {name=l81 lab=down}
 C {devices/lab_pin.sym} 860 630 0 0 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l83 lab=down_b}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 960 600 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 600 0 0 {name=M18 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 570 0 0 {name=l85 lab=VDD}
-C {devices/lab_pin.sym} 980 630 0 0 {name=l86 lab=down}
+C {devices/lab_pin.sym} 980 630 0 0 {name=l86 lab=down_stack}
 C {devices/lab_pin.sym} 940 600 0 0 {name=l87 lab=down_b}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l88 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 600 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 600 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 570 0 0 {name=l89 lab=up_b_stack1}
 C {devices/lab_pin.sym} 1100 630 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 1060 600 0 0 {name=l91 lab=OE}
 C {devices/lab_pin.sym} 1100 600 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l93 lab=up_b}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l94 lab=up_b_stack1}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l95 lab=DIN}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 600 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 600 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 570 0 0 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 1340 630 0 0 {name=l98 lab=up_b}
 C {devices/lab_pin.sym} 1300 600 0 0 {name=l99 lab=OE}
 C {devices/lab_pin.sym} 1340 600 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 600 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 600 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 570 0 0 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 1460 630 0 0 {name=l102 lab=up_b}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l103 lab=DIN}
 C {devices/lab_pin.sym} 1460 600 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 570 0 0 {name=l105 lab=up}
 C {devices/lab_pin.sym} 1580 630 0 0 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l107 lab=up_b}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 600 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 600 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 570 0 0 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 1700 630 0 0 {name=l110 lab=up}
 C {devices/lab_pin.sym} 1660 600 0 0 {name=l111 lab=up_b}
@@ -176,12 +121,12 @@ C {devices/lab_pin.sym} 140 930 0 0 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 100 900 0 0 {name=l115 lab=up_b}
 C {devices/lab_pin.sym} 140 900 0 0 {name=l116 lab=VSS}
 T {segment 0: the code bit sits at the foot of each nand, so a disabled bit's middle node is tied to VSS} 0 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 1200 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1200 0 0 {name=M25 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 1170 0 0 {name=l117 lab=NG0_b_stack1}
 C {devices/lab_pin.sym} 140 1230 0 0 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 100 1200 0 0 {name=l119 lab=NCODE0}
 C {devices/lab_pin.sym} 140 1200 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1200 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1200 0 0 {name=M26 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1170 0 0 {name=l121 lab=NG0_b}
 C {devices/lab_pin.sym} 260 1230 0 0 {name=l122 lab=NG0_b_stack1}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l123 lab=down}
@@ -202,12 +147,12 @@ C {devices/lab_pin.sym} 620 1230 0 0 {name=l134 lab=VSS}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l135 lab=NG0_b}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l136 lab=VSS}
 T {fast turn-off of the pull-down} 580 1275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1200 0 0 {name=M30 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1200 0 0 {name=M30 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1170 0 0 {name=l137 lab=VDD}
 C {devices/lab_pin.sym} 740 1230 0 0 {name=l138 lab=NG0}
 C {devices/lab_pin.sym} 700 1200 0 0 {name=l139 lab=NG0_b}
 C {devices/lab_pin.sym} 740 1200 0 0 {name=l140 lab=VDD}
-T {weak, so NG rises over about a nanosecond and the pull-down current ramps} 700 1245 0 0 0.15 0.15 {}
+T {sized for the drawn NG lines, so NG rises over about half a nanosecond and the pull-down current ramps} 700 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1200 0 0 {name=M31 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1170 0 0 {name=l141 lab=PIB0_stack1}
 C {devices/lab_pin.sym} 860 1230 0 0 {name=l142 lab=VSS}
@@ -239,12 +184,12 @@ C {devices/lab_pin.sym} 1460 1230 0 0 {name=l162 lab=PI0}
 C {devices/lab_pin.sym} 1420 1200 0 0 {name=l163 lab=PIB0}
 C {devices/lab_pin.sym} 1460 1200 0 0 {name=l164 lab=VDD}
 T {segment 1} 0 1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 1500 0 0 {name=M37 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1500 0 0 {name=M37 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 1470 0 0 {name=l165 lab=NG1_b_stack1}
 C {devices/lab_pin.sym} 140 1530 0 0 {name=l166 lab=VSS}
 C {devices/lab_pin.sym} 100 1500 0 0 {name=l167 lab=NCODE1}
 C {devices/lab_pin.sym} 140 1500 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1500 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1500 0 0 {name=M38 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1470 0 0 {name=l169 lab=NG1_b}
 C {devices/lab_pin.sym} 260 1530 0 0 {name=l170 lab=NG1_b_stack1}
 C {devices/lab_pin.sym} 220 1500 0 0 {name=l171 lab=down}
@@ -264,7 +209,7 @@ C {devices/lab_pin.sym} 620 1470 0 0 {name=l181 lab=NG1}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l182 lab=VSS}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l183 lab=NG1_b}
 C {devices/lab_pin.sym} 620 1500 0 0 {name=l184 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1500 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1500 0 0 {name=M42 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1470 0 0 {name=l185 lab=VDD}
 C {devices/lab_pin.sym} 740 1530 0 0 {name=l186 lab=NG1}
 C {devices/lab_pin.sym} 700 1500 0 0 {name=l187 lab=NG1_b}
@@ -300,12 +245,12 @@ C {devices/lab_pin.sym} 1460 1530 0 0 {name=l210 lab=PI1}
 C {devices/lab_pin.sym} 1420 1500 0 0 {name=l211 lab=PIB1}
 C {devices/lab_pin.sym} 1460 1500 0 0 {name=l212 lab=VDD}
 T {segment 2} 0 1710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 1800 0 0 {name=M49 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1800 0 0 {name=M49 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 1770 0 0 {name=l213 lab=NG2_b_stack1}
 C {devices/lab_pin.sym} 140 1830 0 0 {name=l214 lab=VSS}
 C {devices/lab_pin.sym} 100 1800 0 0 {name=l215 lab=NCODE2}
 C {devices/lab_pin.sym} 140 1800 0 0 {name=l216 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1800 0 0 {name=M50 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1800 0 0 {name=M50 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1770 0 0 {name=l217 lab=NG2_b}
 C {devices/lab_pin.sym} 260 1830 0 0 {name=l218 lab=NG2_b_stack1}
 C {devices/lab_pin.sym} 220 1800 0 0 {name=l219 lab=down}
@@ -325,7 +270,7 @@ C {devices/lab_pin.sym} 620 1770 0 0 {name=l229 lab=NG2}
 C {devices/lab_pin.sym} 620 1830 0 0 {name=l230 lab=VSS}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l231 lab=NG2_b}
 C {devices/lab_pin.sym} 620 1800 0 0 {name=l232 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1800 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1800 0 0 {name=M54 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1770 0 0 {name=l233 lab=VDD}
 C {devices/lab_pin.sym} 740 1830 0 0 {name=l234 lab=NG2}
 C {devices/lab_pin.sym} 700 1800 0 0 {name=l235 lab=NG2_b}
@@ -360,3 +305,34 @@ C {devices/lab_pin.sym} 1460 1770 0 0 {name=l257 lab=VDD}
 C {devices/lab_pin.sym} 1460 1830 0 0 {name=l258 lab=PI2}
 C {devices/lab_pin.sym} 1420 1800 0 0 {name=l259 lab=PIB2}
 C {devices/lab_pin.sym} 1460 1800 0 0 {name=l260 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=M66 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 270 0 0 {name=l261 lab=ready_b}
+C {devices/lab_pin.sym} 380 330 0 0 {name=l262 lab=ready_b_stack1}
+C {devices/lab_pin.sym} 340 300 0 0 {name=l263 lab=OFF0}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l264 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=M67 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 270 0 0 {name=l265 lab=ready_b_stack1}
+C {devices/lab_pin.sym} 500 330 0 0 {name=l266 lab=ready_b_stack2}
+C {devices/lab_pin.sym} 460 300 0 0 {name=l267 lab=OFF1}
+C {devices/lab_pin.sym} 500 300 0 0 {name=l268 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M68 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l269 lab=ready_b_stack2}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l270 lab=VSS}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l271 lab=OFF2}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l272 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 720 300 0 0 {name=M69 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 270 0 0 {name=l273 lab=VDD}
+C {devices/lab_pin.sym} 740 330 0 0 {name=l274 lab=ready_b}
+C {devices/lab_pin.sym} 700 300 0 0 {name=l275 lab=OFF0}
+C {devices/lab_pin.sym} 740 300 0 0 {name=l276 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 840 300 0 0 {name=M70 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 270 0 0 {name=l277 lab=VDD}
+C {devices/lab_pin.sym} 860 330 0 0 {name=l278 lab=ready_b}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l279 lab=OFF1}
+C {devices/lab_pin.sym} 860 300 0 0 {name=l280 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 960 300 0 0 {name=M71 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 270 0 0 {name=l281 lab=VDD}
+C {devices/lab_pin.sym} 980 330 0 0 {name=l282 lab=ready_b}
+C {devices/lab_pin.sym} 940 300 0 0 {name=l283 lab=OFF2}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l284 lab=VDD}
+T {and of the three release flags; down is a nor of its inverse and the data request, one stage after the flags} 340 375 0 0 0.15 0.15 {}

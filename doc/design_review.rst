@@ -207,13 +207,16 @@ conditions.
      - The shifter releases PG sooner and NG rises over about a nanosecond through a weak last
        PMOS in each segment.
      - core_slew: overlap at most 0.11 pC (fs, 70 C, 3.0 V), VSS current rise 33 to 53 mA/ns and
-       VDDIO 20 to 49 mA/ns over 100 ps. The driver bench prints both per edge. The falling-edge
-       gate margin is only -0.01 to 0.22 ns at VDD 1.98 V and stays open.
+       VDDIO 20 to 49 mA/ns over 100 ps. The driver bench prints both per edge. With the release
+       sense the falling-edge margin at code 7 is -0.002 ns at one of 40 crossings on the
+       schematic and 0.6 to 1.2 ns extracted; the extracted ground current rises at 64 to
+       77 mA/ns and stays open.
 
-The drawn core added one case of its own. Its input-to-pad delay is 8.5 to 9.5 ns at tt, 9.5 to
-12.1 ns at ss and 6.8 to 7.2 ns at ff on the extracted core (driver bench), against 4.8 to 6.1 ns
-on the schematic, because the predriver's delay line and the shifters' latches are sized for the
-schematic's wire-load estimates and see 13 to 40 fF of drawn wiring on every node and 150 to
-233 fF on PG. Rerouting PI and PIB from about 200 to 60 fF moved the delay by under 0.05 ns, so
-the delay row stays pending until those devices are resized for the drawn loads
-(doc/failures/layout_wiring_delay.md).
+The drawn core added one case of its own. Its input-to-pad delay was 8.5 to 9.5 ns at tt, 9.5
+to 12.1 ns at ss and 6.8 to 7.2 ns at ff on the extracted core (driver bench), because the
+predriver's delay line and the shifters' latches were sized without the drawn wiring. The
+predriver and the latch are now sized for the drawn loads, and the pull-down waits for a release
+sense in each shifter rather than a delay line, which no VDD-domain line could match across
+process and supplies. The extracted driver bench gives 6.50 to 6.77 ns at ss, 5.84 to 6.12 ns at
+tt and 5.16 to 5.17 ns at ff, with stress 2.071, 2.069 and 2.194 V
+(doc/failures/core_release_wait.md).

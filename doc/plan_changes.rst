@@ -89,3 +89,8 @@ Each change is listed with the run that showed the need. All runs are of the sch
      - the extracted core replaces driver_core and its wire-load estimates go
      - signoff simulates the project's merged extraction in every bench. The estimates stay in
        spice/driver_core.spice for schematic runs, and the LVS schematic leaves them out.
+   * - Pull-down wait
+     - a delay line in the predriver covers the level shifter's release
+     - each level shifter senses its own release with a replica pull-up switch and raises OFF;
+       the pull-down enable is a NOR of the data request and the NAND of the three OFF flags
+       (doc/failures/core_release_wait.md).

@@ -496,63 +496,58 @@ set unit_straps {XM1 right XM2 right XM3 left XM4 full}
 set predriver_devices {
     {XM1 nfet_01v8 1 0.15 1 data_b DIN VSS VSS}
     {XM2 pfet_01v8 2 0.15 1 data_b DIN VDD VDD}
-    {XM3 nfet_01v8 0.42 0.5 1 delay1 data_b VSS VSS}
-    {XM4 pfet_01v8 0.42 0.5 1 delay1 data_b VDD VDD}
-    {XM5 nfet_01v8 0.42 0.5 1 delay2 delay1 VSS VSS}
-    {XM6 pfet_01v8 0.42 0.5 1 delay2 delay1 VDD VDD}
-    {XM7 nfet_01v8 0.42 0.5 1 delay3 delay2 VSS VSS}
-    {XM8 pfet_01v8 0.42 0.5 1 delay3 delay2 VDD VDD}
-    {XM9 nfet_01v8 1 0.15 1 data_b_late delay3 VSS VSS}
-    {XM10 pfet_01v8 2 0.15 1 data_b_late delay3 VDD VDD}
-    {XM61 nfet_01v8 2 2 1 VSS delay1 VSS VSS}
-    {XM62 nfet_01v8 1 1.5 1 VSS delay2 VSS VSS}
-    {XM63 nfet_01v8 1 1.5 1 VSS delay3 VSS VSS}
     {XM64 nfet_01v8 2 2 1 VSS data_b VSS VSS}
-    {XM11 nfet_01v8 1.5 0.15 1 down_b_stack1 OE VSS VSS}
-    {XM12 nfet_01v8 1.5 0.15 1 down_b_stack2 data_b down_b_stack1 VSS}
-    {XM13 nfet_01v8 1.5 0.15 1 down_b data_b_late down_b_stack2 VSS}
+    {XM66 nfet_01v8 3 0.15 1 ready_b OFF0 ready_b_stack1 VSS}
+    {XM67 nfet_01v8 3 0.15 1 ready_b_stack1 OFF1 ready_b_stack2 VSS}
+    {XM68 nfet_01v8 3 0.15 1 ready_b_stack2 OFF2 VSS VSS}
+    {XM69 pfet_01v8 1 0.15 1 ready_b OFF0 VDD VDD}
+    {XM70 pfet_01v8 1 0.15 1 ready_b OFF1 VDD VDD}
+    {XM71 pfet_01v8 1 0.15 1 ready_b OFF2 VDD VDD}
+    {XM11 nfet_01v8 3 0.15 1 down_b_stack1 OE VSS VSS}
+    {XM12 nfet_01v8 3 0.15 1 down_b data_b down_b_stack1 VSS}
+    {XM13 nfet_01v8 2 0.15 1 down ready_b VSS VSS}
     {XM14 pfet_01v8 1 0.15 1 down_b OE VDD VDD}
     {XM15 pfet_01v8 2 0.15 1 down_b data_b VDD VDD}
-    {XM16 pfet_01v8 1 0.15 1 down_b data_b_late VDD VDD}
+    {XM16 pfet_01v8 8 0.15 1 down ready_b down_stack VDD}
     {XM17 nfet_01v8 2 0.15 1 down down_b VSS VSS}
-    {XM18 pfet_01v8 2 0.15 1 down down_b VDD VDD}
-    {XM19 nfet_01v8 1 0.15 1 up_b_stack1 OE VSS VSS}
-    {XM20 nfet_01v8 1 0.15 1 up_b DIN up_b_stack1 VSS}
-    {XM21 pfet_01v8 1 0.15 1 up_b OE VDD VDD}
-    {XM22 pfet_01v8 1 0.15 1 up_b DIN VDD VDD}
-    {XM23 nfet_01v8 1 0.15 1 up up_b VSS VSS}
-    {XM24 pfet_01v8 2 0.15 1 up up_b VDD VDD}
+    {XM18 pfet_01v8 8 0.15 1 down_stack down_b VDD VDD}
+    {XM19 nfet_01v8 2 0.15 1 up_b_stack1 OE VSS VSS}
+    {XM20 nfet_01v8 2 0.15 1 up_b DIN up_b_stack1 VSS}
+    {XM21 pfet_01v8 2 0.15 1 up_b OE VDD VDD}
+    {XM22 pfet_01v8 2 0.15 1 up_b DIN VDD VDD}
+    {XM23 nfet_01v8 2 0.15 1 up up_b VSS VSS}
+    {XM24 pfet_01v8 4 0.15 1 up up_b VDD VDD}
     {XM65 nfet_01v8 2 2 1 VSS up_b VSS VSS}
-    {XM25 nfet_01v8 1 0.15 1 NG0_b_stack1 NCODE0 VSS VSS}
-    {XM26 nfet_01v8 1 0.15 1 NG0_b down NG0_b_stack1 VSS}
+    {XM25 nfet_01v8 3 0.15 1 NG0_b_stack1 NCODE0 VSS VSS}
+    {XM26 nfet_01v8 3 0.15 1 NG0_b down NG0_b_stack1 VSS}
     {XM27 pfet_01v8 2 0.15 1 NG0_b down VDD VDD}
     {XM28 pfet_01v8 1 0.15 1 NG0_b NCODE0 VDD VDD}
     {XM29 nfet_01v8 1 0.15 1 NG0 NG0_b VSS VSS}
-    {XM30 pfet_01v8 0.42 0.3 1 NG0 NG0_b VDD VDD}
+    {XM30 pfet_01v8 1.26 0.15 1 NG0 NG0_b VDD VDD}
     {XM31 nfet_01v8 2 0.15 1 PIB0_stack1 PCODE0 VSS VSS}
     {XM32 nfet_01v8 2 0.15 1 PIB0 up PIB0_stack1 VSS}
     {XM33 pfet_01v8 4 0.15 1 PIB0 up VDD VDD}
     {XM34 pfet_01v8 4 0.15 1 PIB0 PCODE0 VDD VDD}
     {XM35 nfet_01v8 2 0.15 1 PI0 PIB0 VSS VSS}
     {XM36 pfet_01v8 4 0.15 1 PI0 PIB0 VDD VDD}
-    {XM37 nfet_01v8 1 0.15 1 NG1_b_stack1 NCODE1 VSS VSS}
-    {XM38 nfet_01v8 1 0.15 1 NG1_b down NG1_b_stack1 VSS}
+    {XM37 nfet_01v8 3 0.15 1 NG1_b_stack1 NCODE1 VSS VSS}
+    {XM38 nfet_01v8 3 0.15 1 NG1_b down NG1_b_stack1 VSS}
     {XM39 pfet_01v8 2 0.15 1 NG1_b down VDD VDD}
     {XM40 pfet_01v8 1 0.15 1 NG1_b NCODE1 VDD VDD}
     {XM41 nfet_01v8 2 0.15 1 NG1 NG1_b VSS VSS}
-    {XM42 pfet_01v8 0.42 0.15 1 NG1 NG1_b VDD VDD}
+    {XM42 pfet_01v8 2.5 0.15 1 NG1 NG1_b VDD VDD}
     {XM43 nfet_01v8 2 0.15 1 PIB1_stack1 PCODE1 VSS VSS}
     {XM44 nfet_01v8 2 0.15 1 PIB1 up PIB1_stack1 VSS}
     {XM45 pfet_01v8 4 0.15 1 PIB1 up VDD VDD}
     {XM46 pfet_01v8 4 0.15 1 PIB1 PCODE1 VDD VDD}
     {XM47 nfet_01v8 2 0.15 1 PI1 PIB1 VSS VSS}
     {XM48 pfet_01v8 4 0.15 1 PI1 PIB1 VDD VDD}
-    {XM49 nfet_01v8 1 0.15 1 NG2_b_stack1 NCODE2 VSS VSS}
-    {XM50 nfet_01v8 1 0.15 1 NG2_b down NG2_b_stack1 VSS}
+    {XM49 nfet_01v8 3 0.15 1 NG2_b_stack1 NCODE2 VSS VSS}
+    {XM50 nfet_01v8 3 0.15 1 NG2_b down NG2_b_stack1 VSS}
     {XM51 pfet_01v8 2 0.15 1 NG2_b down VDD VDD}
     {XM52 pfet_01v8 1 0.15 1 NG2_b NCODE2 VDD VDD}
     {XM53 nfet_01v8 4 0.15 1 NG2 NG2_b VSS VSS}
-    {XM54 pfet_01v8 0.84 0.15 1 NG2 NG2_b VDD VDD}
+    {XM54 pfet_01v8 5 0.15 1 NG2 NG2_b VDD VDD}
     {XM55 nfet_01v8 2 0.15 1 PIB2_stack1 PCODE2 VSS VSS}
     {XM56 nfet_01v8 2 0.15 1 PIB2 up PIB2_stack1 VSS}
     {XM57 pfet_01v8 4 0.15 1 PIB2 up VDD VDD}
@@ -560,32 +555,42 @@ set predriver_devices {
     {XM59 nfet_01v8 2 0.15 1 PI2 PIB2 VSS VSS}
     {XM60 pfet_01v8 4 0.15 1 PI2 PIB2 VDD VDD}
 }
-set predriver_ports {DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 NG0 NG1 NG2 PI0 PI1 PI2 PIB0 PIB1 PIB2 VDD VSS}
+set predriver_ports {DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 NG0 NG1 NG2 PI0 PI1 PI2 PIB0 PIB1 PIB2 OFF0 OFF1 OFF2 VDD VSS}
 
 set shifter_devices {
     {XM12 pfet_01v8 0.42 1 1 VSS VP foot_a foot_a}
-    {XM13 pfet_01v8 0.42 1 1 VSS VP foot_b foot_b}
     {XM14 pfet_01v8_lvt 0.42 2 1 VSS VP out_foot out_foot}
     {XM19 pfet_01v8_hvt 0.42 1 1 vdd_missing VDD VN VN}
     {XM16 pfet_01v8_lvt 200 0.35 40 out_center VPS OUT OUT}
     {XM2 pfet_01v8_lvt 20 0.35 4 center_a VPS top_a top_a}
+    {XM13 pfet_01v8 0.42 1 1 VSS VP foot_b foot_b}
     {XM6 pfet_01v8_lvt 30 0.35 6 center_b VPS top_b top_b}
-    {XM15 pfet_01v8 24 0.15 6 OUT top_b VDDIO VDDIO}
-    {XM1 pfet_01v8 0.8 0.15 1 top_a top_b VDDIO VDDIO}
-    {XM5 pfet_01v8 0.8 0.15 1 top_b top_a VDDIO VDDIO}
-    {XM4 nfet_01v8 1 0.15 1 foot_a IN VSS VSS}
-    {XM8 nfet_01v8 1 0.15 1 foot_b INB VSS VSS}
+    {XM15 pfet_01v8 48 0.15 12 OUT top_b VDDIO VDDIO}
+    {XM1 pfet_01v8 1.2 0.15 1 top_a top_b VDDIO VDDIO}
+    {XM5 pfet_01v8 2.4 0.15 1 top_b top_a VDDIO VDDIO}
+    {XM4 nfet_01v8 2 0.15 1 foot_a IN VSS VSS}
+    {XM8 nfet_01v8 2 0.15 1 foot_b INB VSS VSS}
     {XM18 nfet_01v8 4 0.15 1 out_foot IN VSS VSS}
     {XM20 nfet_01v8 0.42 0.15 1 vdd_missing VDD VSS VSS}
     {XM21 nfet_01v8 0.42 0.15 1 foot_b vdd_missing VSS VSS}
-    {XM44 nfet_01v8 2 2 1 VSS foot_a VSS VSS}
-    {XM45 nfet_01v8 2 2 1 VSS foot_b VSS VSS}
+    {XM44 nfet_01v8 3 2 1 VSS foot_a VSS VSS}
+    {XM45 nfet_01v8 3 2 1 VSS foot_b VSS VSS}
     {XM10 nfet_01v8 0.42 1 1 VDDIO VN top_b top_b}
     {XM9 nfet_01v8 0.42 1 1 VDDIO VN top_a top_a}
     {XM3 nfet_01v8_lvt 20 0.15 4 center_a VN foot_a foot_a}
     {XM7 nfet_01v8_lvt 20 0.15 4 center_b VN foot_b foot_b}
     {XM17 nfet_01v8_lvt 200 0.15 40 out_center VN out_foot out_foot}
     {XM11 nfet_01v8 0.42 8 1 VDDIO VN OUT OUT}
+    {XM46 pfet_01v8_lvt 8 0.6 1 sense_top OUT VDDIO VDDIO}
+    {XM47 pfet_01v8_lvt 8 0.35 1 sense_mid VP sense_top sense_top}
+    {XM55 nfet_01v8 0.42 1 1 VDDIO VN sense_top VSS}
+    {XM54 nfet_01v8_lvt 8 0.15 1 sense_mid VN sense_low VSS}
+    {XM48 nfet_01v8_lvt 8 0.15 1 sense_low VDD sense VSS}
+    {XM49 nfet_01v8 2.2 0.5 1 sense VP sense_foot VSS}
+    {XM53 nfet_01v8 2 0.15 1 sense_foot INB VSS VSS}
+    {XM50 pfet_01v8 0.42 1 1 sense OFF VDD VDD}
+    {XM51 nfet_01v8_lvt 4 0.15 1 OFF sense VSS VSS}
+    {XM52 pfet_01v8 4 0.15 1 OFF sense VDD VDD}
     {XM22 pfet_01v8_lvt 0.42 3 1 vps_diode1 vps_diode1 VDDIO VDDIO}
     {XM23 pfet_01v8_lvt 0.42 3 1 vps_diode2 vps_diode2 vps_diode1 vps_diode1}
     {XM24 pfet_01v8_lvt 0.42 3 1 vps_diode3 vps_diode3 vps_diode2 vps_diode2}
@@ -609,7 +614,7 @@ set shifter_devices {
     {XM42 pfet_01v8 0.42 10 1 vps_load17 VSS vps_load16 VPS}
     {XM43 pfet_01v8 0.42 10 1 VSS VSS vps_load17 VPS}
 }
-set shifter_ports {IN INB OUT VN VP VPS VDD VDDIO VSS}
+set shifter_ports {IN INB OUT OFF VN VP VPS VDD VDDIO VSS}
 # the VPS capacitors, {top bottom count}, 20 x 20 um each
 set shifter_capacitors {VDDIO VPS 3 VPS VSS 4}
 
@@ -678,15 +683,15 @@ foreach {first count} {vps_diode 3 vps_load 17} {
 }
 
 # the shifters' inputs, with a free track between each two
-foreach net {PI0 PI1 PI2 PIB0 PIB1 PIB2} {
+foreach net {PI0 PI1 PI2 PIB0 PIB1 PIB2 OFF0 OFF1 OFF2} {
     bus $net $y [um 0.4]
     set y [expr {$y + 2 * $pitch}]
 }
 
 # each shifter's latch and cascode nodes lie between quiet buses, since a few fF between
 # top_a and top_b or between center_a and center_b slows the latch
-foreach net {vdd_missing - out_foot VPS out_center - foot_a VP foot_b - center_a VN center_b - top_a VDDIO top_b} {
-    if {$net in {VDDIO VN VP VPS}} {
+foreach net {sense_foot sense - sense_low - sense_mid - sense_top - vdd_missing - out_foot VPS out_center - foot_a VP foot_b - center_a VN center_b VSS top_a VDDIO top_b} {
+    if {$net in {VDDIO VN VP VPS VSS}} {
         bus $net $y [um 0.4]
     } elseif {$net ne "-"} {
         for {set k 0} {$k < 3} {incr k} { bus xshifter${k}_$net $y [um 0.4] }
@@ -711,7 +716,7 @@ foreach net $predriver_locals {
 }
 foreach net [lreverse $predriver_locals] {
     if {![regexp {^(NG|PIB)[0-2]_} $net]} {
-        if {$net in {delay1 delay2 delay3 data_b}} { set y [expr {$y + $pitch}] }
+        if {$net in {ready_b down_b data_b}} { set y [expr {$y + $pitch}] }
         bus xpredriver_$net $y [um 0.4]
         set y [expr {$y + $pitch}]
     }
@@ -820,7 +825,7 @@ set shifter_span {}
 for {set k 0} {$k < 3} {incr k} {
     set cursor [expr {$cursor + [um 3]}]
     set start $cursor
-    set devices [renamed $shifter_devices $shifter_ports [list PI$k PIB$k PG$k VN VP VPS VDD VDDIO VSS] xshifter$k]
+    set devices [renamed $shifter_devices $shifter_ports [list PI$k PIB$k PG$k OFF$k VN VP VPS VDD VDDIO VSS] xshifter$k]
     row [lrange $devices 0 [expr {$chain - 1}]] $row_b -1
     lappend shifter_span $start $cursor
     lappend chains [lrange $devices $chain end]

@@ -29,19 +29,19 @@ Steps 1, 2, 4 and 6).
 
 ## Results
 
-Figures from single runs of the driver bench through signoff sim on the extracted core (tt, ss, ff) and on the schematic (crossings in doc/crossings.rst); a whole signoff run of this revision has not completed yet.
+Figures from single runs of the driver bench through signoff sim on the extracted core (runs /tmp/runs/core/drv_tt, drv_ss and drv_ff). The crossings in doc/crossings.rst are from the previous core revision, on the schematic.
 
 | Row | Limit | tt (extracted) | ss (extracted) | ff (extracted) | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | met |
-| rise slew into 20 pF | 0.5 to 1.2 V/ns | 0.72 | 0.79 | 0.75 | met |
-| fall slew into 20 pF | 0.5 to 1.2 V/ns | 0.66 | 0.72 | 0.75 | met |
-| input-to-pad delay | at most 7 ns | 9.5 | 12.1 | 7.2 | missed, pending |
-| terminal voltage | at most 2.2 V | 2.04 | 2.07 | 2.23 | missed at ff, pending |
+| rise slew into 20 pF | 0.5 to 1.2 V/ns | 0.73 | 0.80 | 0.76 | met |
+| fall slew into 20 pF | 0.5 to 1.2 V/ns | 0.70 | 0.82 | 0.77 | met |
+| input-to-pad delay | at most 7 ns | 6.12 | 6.77 | 5.17 | met |
+| terminal voltage | at most 2.2 V | 2.07 | 2.07 | 2.19 | met |
 | calibration time | at most 2 us | 1.41 | 1.41 | 1.41 | met |
 | codes (NCODE, PCODE) | | 4, 5 | 6, 7 | 3, 4 | |
 
-The drawn core (signoff/driver_core.toml) ended SIGNOFF PASS: zero DRC errors, an LVS match of 255 devices, both slew rows and the planted layout fault. Open items are in `signoff/pending`.
+The drawn core (signoff/driver_core.toml) ended SIGNOFF PASS: zero DRC errors, an LVS match, both slew rows and the planted layout fault. Open items are in `signoff/pending`.
 
 ## Operation
 

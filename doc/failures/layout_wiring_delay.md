@@ -51,3 +51,7 @@ On the same layout, layout_core_stress at ff gives 2.200 V (run /tmp/runs/layout
 ## Open
 
 The fall delay is still over the limit at every corner, by 2.3 ns at tt, 5.7 ns at ss and 0.2 ns at ff. The step from the intermediate layout to the present one halved the PI and PIB wiring again, while each latch node gained about 8 fF, and the delay moved by less than 0.05 ns, so the routing of these nets is no longer the lever. The remaining delay needs the delay line and the latch sized for the drawn loads, or a floor plan in which the predriver and each shifter sit over the units that they drive. Only tt was simulated for the intermediate layout.
+
+## Fix
+
+The predriver's data and enable gates, the shifter latch and the NG pull-ups were resized for the drawn loads, and the delay line was replaced by a release sense in each shifter (doc/failures/core_release_wait.md). The extracted driver bench now gives 6.50 to 6.77 ns at ss, 5.84 to 6.12 ns at tt and 5.16 to 5.17 ns at ff (runs /tmp/runs/core/drv_ss, drv_tt and drv_ff).

@@ -330,14 +330,42 @@ C {devices/lab_pin.sym} 1100 2430 0 0 {name=l228 lab=sense_low}
 C {devices/lab_pin.sym} 1060 2400 0 0 {name=l229 lab=VN}
 C {devices/lab_pin.sym} 1100 2400 0 0 {name=l230 lab=VSS}
 T {cascode at VN, so the VDD clamp below never holds more than VN from its drain} 1060 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=M55 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=M55 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 0 {name=l231 lab=VDDIO}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l232 lab=sense_top}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l233 lab=VN}
 C {devices/lab_pin.sym} 1220 2400 0 0 {name=l234 lab=VSS}
-T {keeper holds sense_top above VN less a threshold while the replica is off, as on the latch tops} 1180 2445 0 0 0.15 0.15 {}
+T {lvt keeper holds sense_top above VN less a threshold while the replica is off, so the replica stays under 2.1 V} 1180 2445 0 0 0.15 0.15 {}
 T {stronger than M1, because it also charges M15 and the b cascodes on a rising edge} 580 345 0 0 0.15 0.15 {}
 T {2 um feet: enough for the drawn latch loads; wider ones pull the centers under ground on an edge} 460 375 0 0 0.15 0.15 {}
 T {48 um, so PG is released within the sense wait without loading top_b past the rise delay} 100 985 0 0 0.15 0.15 {}
 T {wide, so sense sits near VDD less a threshold while the replica conducts} 340 2460 0 0 0.15 0.15 {}
 T {lvt, so OFF rises only once sense falls well under that level} 700 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2100 0 0 {name=C8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 2070 0 0 {name=l235 lab=VDDIO}
+C {devices/lab_pin.sym} 960 2130 0 0 {name=l236 lab=VPS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 2100 0 0 {name=C9 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 2070 0 0 {name=l237 lab=VDDIO}
+C {devices/lab_pin.sym} 1080 2130 0 0 {name=l238 lab=VPS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2100 0 0 {name=C10 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2070 0 0 {name=l239 lab=VDDIO}
+C {devices/lab_pin.sym} 1200 2130 0 0 {name=l240 lab=VPS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 2100 0 0 {name=C11 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2070 0 0 {name=l241 lab=VPS}
+C {devices/lab_pin.sym} 1320 2130 0 0 {name=l242 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 2100 0 0 {name=C12 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 2070 0 0 {name=l243 lab=VPS}
+C {devices/lab_pin.sym} 1440 2130 0 0 {name=l244 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 2100 0 0 {name=C13 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 2070 0 0 {name=l245 lab=VPS}
+C {devices/lab_pin.sym} 1560 2130 0 0 {name=l246 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2100 0 0 {name=C14 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 2070 0 0 {name=l247 lab=VPS}
+C {devices/lab_pin.sym} 1680 2130 0 0 {name=l248 lab=VSS}
+T {second set of VPS capacitors, so the shared gate line of the clamps and cascodes dips under 0.1 V on an edge} 960 2160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2400 0 0 {name=M56 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 2370 0 0 {name=l249 lab=sense}
+C {devices/lab_pin.sym} 1340 2430 0 0 {name=l250 lab=VSS}
+C {devices/lab_pin.sym} 1300 2400 0 0 {name=l251 lab=INB}
+C {devices/lab_pin.sym} 1340 2400 0 0 {name=l252 lab=VSS}
+T {weak pull-down, so sense rests low while VP and VN are still rising at power-up and OFF cannot snap all three flags at once} 1300 2445 0 0 0.15 0.15 {}

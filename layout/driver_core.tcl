@@ -583,11 +583,12 @@ set shifter_devices {
     {XM11 nfet_01v8 0.42 8 1 VDDIO VN OUT OUT}
     {XM46 pfet_01v8_lvt 8 0.6 1 sense_top OUT VDDIO VDDIO}
     {XM47 pfet_01v8_lvt 8 0.35 1 sense_mid VP sense_top sense_top}
-    {XM55 nfet_01v8 0.42 1 1 VDDIO VN sense_top VSS}
+    {XM55 nfet_01v8_lvt 0.42 1 1 VDDIO VN sense_top VSS}
     {XM54 nfet_01v8_lvt 8 0.15 1 sense_mid VN sense_low VSS}
     {XM48 nfet_01v8_lvt 8 0.15 1 sense_low VDD sense VSS}
     {XM49 nfet_01v8 2.2 0.5 1 sense VP sense_foot VSS}
     {XM53 nfet_01v8 2 0.15 1 sense_foot INB VSS VSS}
+    {XM56 nfet_01v8 0.42 4 1 sense INB VSS VSS}
     {XM50 pfet_01v8 0.42 1 1 sense OFF VDD VDD}
     {XM51 nfet_01v8_lvt 4 0.15 1 OFF sense VSS VSS}
     {XM52 pfet_01v8 4 0.15 1 OFF sense VDD VDD}
@@ -616,7 +617,7 @@ set shifter_devices {
 }
 set shifter_ports {IN INB OUT OFF VN VP VPS VDD VDDIO VSS}
 # the VPS capacitors, {top bottom count}, 20 x 20 um each
-set shifter_capacitors {VDDIO VPS 3 VPS VSS 4}
+set shifter_capacitors {VDDIO VPS 6 VPS VSS 8}
 
 # an instance of a cell: its ports mapped to nets, and the rest prefixed with the instance name
 proc renamed {devices ports nets prefix} {

@@ -27,3 +27,9 @@ The latch was resized at the same time. The feet are 2 um, the a-side latch PMOS
 | ff | 5.16 to 5.17 | 2.194 | /tmp/runs/core/drv_ff, driver bench, extracted |
 
 The driver bench prints a delay for each edge direction, given here as a range. On the schematic the falling-edge gate margin at code 7 is 0.095 ns or more at 39 of 40 crossings of process, VDD, VDDIO and temperature, and -0.002 ns at sf, 1.98 V, 3.0 V, 0 C. On the extracted core it is 0.6 to 1.2 ns at tt, ss and ff, because the drawn sense node is slower. core_stress at ff gives 2.198 V on the extracted core (XM7 of xshifter1 on the first edge). The ground current now rises at 64 to 77 mA/ns (extracted), against 11 to 19 mA/ns with the old core, because the NG pull-ups were widened for the drawn NG lines.
+
+## Found in the whole signoff run
+
+The whole signoff run of the first release-sense revision (clean clone of commit 4c7e37f) failed two rows that the block runs above had not reached. The driver bench at sf gave 2.233 V, from the shared VPS line dipping on an edge (gate-drain of the output clamp XM16 and the cascode XM2 in xshifter0, gate-source of XM6), because the wider PG pull-up and the faster latch move more charge through those gates. The power-up bench at ff gave 2.268 V on the replica XM46 (VDDIO first), because the sense_top keeper, a regular NMOS with its bulk on VSS, only held sense_top at VN less 1.5 V. The VPS capacitors were doubled (6 to VDDIO and 8 to VSS a shifter, the 3:4 split kept) and the keeper is now an lvt device.
+
+With those two changes the power-up bench at ff still gave 2.233 V with VDD first (run /tmp/runs/core/fx_pu_ff). While VP and VN were still low the sense nodes floated near 0.73 V, all three OFF flags sat half-way, and when the keepers snapped the flags fell together and kicked the predriver's ready_b stack nodes to -0.25 V (XM66 at 2.23 V). A weak pull-down enabled by INB (0.42/4 um) now holds each sense node low while the pull-up is meant to be off. The power-up bench at ff then gives 2.09 V (VDD first) and 2.177 V (VDDIO first), and the driver bench gives 2.184 V at sf and 6.67 to 6.80 ns at ss, extracted (runs /tmp/runs/core/fx2_pu_ff, fx_drv_sf, fx_drv_ss; the driver runs predate the weak pull-down).

@@ -14,7 +14,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SAVED_BENCHES := driver powerup idle power core_stress core_powerup
 SAVE_FLAGS_driver := --currents pad
 
-.PHONY: all cells rtl saves test pytest signoff sim crossings clean
+.PHONY: all cells rtl saves test pytest signoff sim crossings logic clean
 
 all: cells rtl saves
 
@@ -81,6 +81,10 @@ sim: all
 JOBS ?= 4
 crossings: all
 	$(PYTHON) benches/crossings.py --jobs $(JOBS)
+
+# the controller's self-checking testbench and its reset test, both in Icarus
+logic:
+	$(PYTHON) -m tb.bench
 
 clean:
 	rm -rf build

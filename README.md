@@ -105,8 +105,74 @@ make test
 | `make test` | the measurement tests with pytest, then `signoff run` on each configuration in `signoff/` |
 | `make core-lvs` | draws the driver core with layout/driver_core.tcl, runs Magic's DRC, extracts capacitance, matches with netgen, merges the fingers, and reruns the driver bench on the extracted core at CORNER, VDD, VDDIO and TEMP |
 | `make crossings` | the driver bench and each block's shortest bench at the crossings of the ranges that the corners miss; writes doc/crossings.rst |
+| `make logic` | the controller's self-checking testbench and its reset test in Icarus; prints a line for each failed check, then `failures = N` and `reset_unknowns = N` |
 
 Items that are not met yet are listed in `signoff/pending`, which CI prints.
+
+## Controller testbench
+
+The controller is verified on its RTL in Icarus Verilog by two testbenches, which the signoff bench
+`logic` runs once with no corners. signoff files their figures as logic.failures and
+logic.reset_unknowns, and both rows require 0.
+
+tb/controller_tb.sv drives rtl/controller.sv with the 50 MHz bench clock, reset, two ring models and
+a comparator model. A ring runs while ring_enable is high and stops when it falls, and its edges are
+placed so that exactly the sample's count of rising edges falls in every 1 us, so the counters must
+read that count exactly. The comparator model decides 1.5 ns after each compare_clock rise, on the
+VDDIO pair with compare_select low and on the VDD pair with it high, and holds its decision until
+the next strobe. Each pair is (above_high_boundary, above_low_boundary), with a supply on a boundary
+reading above it.
+
+tb/samples.py writes the samples with seed 1. Ring counts come from a bilinear model in VDD and
+temperature for each process, fitted by tb/fit_rings.py to det_count runs on the schematic at tt,
+ss, ff, sf and fs, VDD 1.62 and 1.98 V, 0 and 70 C (20 runs, listed in tb/ring_counts.json). The
+expected codes use the thresholds and skew weight read out of rtl/controller.sv, each row found by
+the class names in its comment, and the lookup of benches/code_table.py: the code is 1 plus the
+number of thresholds above the metric, and the pull-up metric is count_p + 20/16 (count_p - count_n)
+in integer arithmetic, clamped to 0 to 255.
+
+| Samples | Number | Content |
+|---|---|---|
+| random | 240 | process, VDD 1.62 to 1.98 V, VDDIO 3.0 to 3.6 V, 0 to 70 C |
+| class ends | 36 | every pair of VDDIO 3.0, 3.139, 3.14, 3.449, 3.45, 3.6 V and VDD 1.62, 1.739, 1.74, 1.859, 1.86, 1.98 V |
+| thresholds | 44 | count_n or the pull-up metric one under and on each threshold, from the nearest model point |
+| out of range | 10 | counts of 40, 254, 255 and 300, which reach the counter's saturation and the metric's clamps |
+| impossible pair | 9 | the pair 10 on the first, the second or both strobes, read as nominal |
+| reset in each phase | 32 | reset asserted before the window, in it, between the strobes and after done, 8 each |
+
+Every reset starts off a clock edge, and a fifth of them are pulses shorter than one cycle. The
+testbench checks each calibration as follows.
+
+| Check | Rule |
+|---|---|
+| reset state | string_enable high, ring_enable, compare_clock, compare_select, output_enable and done low, 1 ps after assertion and at every cycle of reset |
+| string_enable | high until done rises and low after it |
+| ring_enable | rises once, 54 cycles (4 start and 50 window) before the first strobe, and falls 4 cycles after it |
+| strobes | exactly two, compare_select low at the first and high at the second, raised between them at least 10 cycles before the second, and never moved on an edge that starts or ends a strobe |
+| done | output_enable equal to done, done within 2 us of release, and after it the codes constant with the rings and comparators idle |
+| codes | never 0 or unknown after the first reset, and equal to the expected codes once done |
+
+tb/controller_reset_tb.sv starts with reset and every input unknown, asserts reset between clock
+edges, makes the inputs known while reset is held, and leaves the comparator latch unknown until its
+first strobe. It then resets the controller in the window, between the strobes and, with a 4 ns
+pulse, after done. Every output bit is checked 1 ps after each assertion and release and at every
+falling clock edge from the first assertion on, and each unknown (x or z) counts once.
+
+`python3 -m tb.codes SAMPLES` runs the same testbench for a file of samples, one a line as
+`count_n count_p vddio_class vdd_class` (classes 0 low, 1 nominal, 2 high; lines starting with #
+are skipped), and prints `ncode pcode` for each. It fails on a garbled line and on any failed check
+of the sequence. Counts from 25 are read exactly, up to the counter's saturation at 255. A slower
+ring can stop before the window's close has crossed its synchroniser, so its count can read one
+low, as in the hardware.
+
+| Run | failures | reset_unknowns | CPU |
+|---|---|---|---|
+| `signoff sim signoff/jarrah.toml logic`, RTL | 0 | 0 | 2 s |
+| the same testbench with tests/faults/pcode_class_swap.patch applied to a copy | 225 | 0 | 2 s |
+
+To refit the ring model, rerun det_count at the 20 points with
+`signoff sim signoff/jarrah.toml det_count --corner P --at vdd=V --at temp=T` and pass the outputs to
+`python3 -m tb.fit_rings`.
 
 ## Layout of the repository
 
@@ -116,6 +182,7 @@ Items that are not met yet are listed in `signoff/pending`, which CI prints.
 | `spice/` | `driver_core` and `driver_top` as hand-written SPICE |
 | `layout/` | the Magic script of the drawn core, its DRC and extraction scripts, and the finger merge |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `tb/` | the controller's testbenches, their ring and comparator models, the sample generator and the codes tool |
 | `benches/` | ngspice benches of the specification's rows, their measurement scripts, the code-table fit and the crossings runner |
 | `benches/blocks/` | block benches used in design, in rows and in the design review |
 | `measure/` | raw-file reader, edge, current, bit-error and stress measurements |

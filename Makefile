@@ -86,6 +86,10 @@ crossings: all
 logic:
 	$(PYTHON) -m tb.bench
 
+# doc/datasheet.md and its plots, from the last make signoff
+datasheet:
+	PYTHONPATH=. $(PYTHON) benches/datasheet.py
+
 clean:
 	rm -rf build
 

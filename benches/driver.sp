@@ -41,7 +41,9 @@ vdata data_source 0 pwl(
 + 4500.1n {vdd}
 + )
 
-.tran 50p 4700n
+* the step follows the edges; a 1 ns ceiling gives the same slews and stress as 50 ps in half the time
+.options klu
+.tran 50p 4700n 0 1n
 .control
 set num_threads=1
 run

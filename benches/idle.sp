@@ -17,7 +17,9 @@ vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
 * data high from 4 us, low from 124 us
 vdata data_source 0 pwl(0 0 4u 0 4.0001u {vdd} 124u {vdd} 124.0001u 0)
 
-.tran 10n 244u
+* a 50 ns ceiling gives the same currents as 10 ns
+.options klu
+.tran 10n 244u 0 50n
 .control
 set num_threads=1
 run

@@ -16,7 +16,9 @@ vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
 * 25 MHz from 2.2 us, after the longest calibration allowed; ten periods are averaged from 2.28 us
 vdata data_source 0 pulse(0 {vdd} 2200n 100p 100p 19.9n 40n)
 
-.tran 50p 2700n
+* the step follows the edges, with a 1 ns ceiling between them
+.options klu
+.tran 50p 2700n 0 1n
 .control
 set num_threads=1
 run

@@ -5,7 +5,9 @@ jarrah-drive power-up: 10 us supply ramps in either order, reset held, pad at hi
 .include ../build/benches/powerup_saves.spice
 .save v(pad)
 
-.param clock_pulses=0
+* one clock pulse at 10 ns, before either ramp starts; a running clock would hold the step
+* under 1 ns for all 40 us while reset is held
+.param clock_pulses=1
 
 .param vddio_first=1
 .param vddio_start={vddio_first ? 1u : 13u}
@@ -18,7 +20,8 @@ vss vss 0 0
 vreset reset_source 0 0
 vdata data_source 0 0
 
-.tran 1n 40u
+.options klu
+.tran 1n 40u 0 20n
 .control
 set num_threads=1
 run

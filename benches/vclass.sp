@@ -1,5 +1,5 @@
 * vddio and vdd class boundaries from clocked compares through the input switches
-.param select_on=0
+
 
 Vdd vdd 0 {vdd}
 Vddio vddio 0 {vddio}
@@ -13,7 +13,7 @@ Xenable en_in vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 Xdet en vn vp tap_high tap_low vdd vddio vss vddio_detector
 Xdivider en vdd_tap_low vdd_tap_high vdd vss vdd_divider
 
-Vsel sel_source 0 {select_on*vdd}
+Vsel sel_source 0 0
 Rsel sel_source sel_in 1k
 Xselect_buf sel_in vss vss vdd vdd select sky130_fd_sc_hd__buf_2
 Xselect select tap_low tap_high vdd_tap_low vdd_tap_high compare_low compare_high vdd vss compare_select
@@ -23,6 +23,7 @@ Rref ref_source vref 10k
 
 * one compare strobe
 Vclk clk_source 0 pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0)
+.options klu
 Rclk clk_source clk_in 1k
 Xclock clk_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
@@ -49,7 +50,7 @@ while step < 8
   let trial = ($below + $above)/2
   set trial = $&trial
   alter vddio dc = $trial
-  tran 10p 14n
+  tran 10p 14n 0 100p
   meas tran decision find v(above_low_boundary) at=13.5n
   if decision > $supply/2
     set above = $trial
@@ -68,7 +69,7 @@ while step < 8
   let trial = ($below + $above)/2
   set trial = $&trial
   alter vddio dc = $trial
-  tran 10p 14n
+  tran 10p 14n 0 100p
   meas tran decision find v(above_high_boundary) at=13.5n
   if decision > $supply/2
     set above = $trial
@@ -80,55 +81,20 @@ end
 let high_boundary = ($below + $above)/2
 set high_boundary = $&high_boundary
 
-* the same boundaries from the operating point alone, where each tap crosses VREF
-set below = 2.8
-set above = 3.5
-let step = 0
-while step < 8
-  let trial = ($below + $above)/2
-  set trial = $&trial
-  alter vddio dc = $trial
-  op
-  if v(tap_low) > v(vref)
-    set above = $trial
-  else
-    set below = $trial
-  end
-  let step = step + 1
-end
-let low_boundary_dc = ($below + $above)/2
-set low_boundary_dc = $&low_boundary_dc
-
-set below = 3.2
-set above = 3.9
-let step = 0
-while step < 8
-  let trial = ($below + $above)/2
-  set trial = $&trial
-  alter vddio dc = $trial
-  op
-  if v(tap_high) > v(vref)
-    set above = $trial
-  else
-    set below = $trial
-  end
-  let step = step + 1
-end
-let high_boundary_dc = ($below + $above)/2
-set high_boundary_dc = $&high_boundary_dc
-
 * vdd: the comparators on the divider taps, every supply moved together, 8 steps over 0.4 V
 alter vddio dc = $io_start
-alterparam select_on = 1
+alter vsel dc = $supply
 set below = 1.55
 set above = 1.95
 let step = 0
 while step < 8
   let trial = ($below + $above)/2
   set trial = $&trial
-  alterparam vdd = $trial
-  reset
-  tran 10p 14n
+  alter vdd dc = $trial
+  alter ven dc = $trial
+  alter vsel dc = $trial
+  alter @vclk[pwl] = [ 0 0 5n 0 5.1n $trial 10n $trial 10.1n 0 ]
+  tran 10p 14n 0 100p
   meas tran decision find v(above_low_boundary) at=13.5n
   if decision > $trial/2
     set above = $trial
@@ -146,9 +112,11 @@ let step = 0
 while step < 8
   let trial = ($below + $above)/2
   set trial = $&trial
-  alterparam vdd = $trial
-  reset
-  tran 10p 14n
+  alter vdd dc = $trial
+  alter ven dc = $trial
+  alter vsel dc = $trial
+  alter @vclk[pwl] = [ 0 0 5n 0 5.1n $trial 10n $trial 10.1n 0 ]
+  tran 10p 14n 0 100p
   meas tran decision find v(above_high_boundary) at=13.5n
   if decision > $trial/2
     set above = $trial
@@ -160,14 +128,8 @@ end
 let vdd_high_boundary = ($below + $above)/2
 set vdd_high_boundary = $&vdd_high_boundary
 
-let low_shift = ($low_boundary - $low_boundary_dc)*1000
-let high_shift = ($high_boundary - $high_boundary_dc)*1000
 echo "low_boundary = $low_boundary"
 echo "high_boundary = $high_boundary"
-echo "low_boundary_dc = $low_boundary_dc"
-echo "high_boundary_dc = $high_boundary_dc"
-echo "low_shift_mv = $&low_shift"
-echo "high_shift_mv = $&high_shift"
 echo "vdd_low_boundary = $vdd_low_boundary"
 echo "vdd_high_boundary = $vdd_high_boundary"
 .endc

@@ -285,19 +285,19 @@ C {devices/lab_pin.sym} 140 2430 0 0 {name=l196 lab=sense_top}
 C {devices/lab_pin.sym} 100 2400 0 0 {name=l197 lab=OUT}
 C {devices/lab_pin.sym} 140 2400 0 0 {name=l198 lab=VDDIO}
 T {replica of a pull-up switch, so the sense follows the switches across process and supplies} 100 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2400 0 0 {name=M47 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2400 0 0 {name=M47 L=0.35 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 2370 0 0 {name=l199 lab=sense_top}
 C {devices/lab_pin.sym} 260 2430 0 0 {name=l200 lab=sense_mid}
 C {devices/lab_pin.sym} 220 2400 0 0 {name=l201 lab=VP}
 C {devices/lab_pin.sym} 260 2400 0 0 {name=l202 lab=sense_top}
-T {cascode at VP in its own well, so leakage cannot lift sense_top past VP plus a threshold} 220 2445 0 0 0.15 0.15 {}
+T {cascode at VP in its own well, so leakage cannot lift sense_top past VP plus a threshold; 12 um, so sense_mid follows when the replica turns on} 220 2445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2400 0 0 {name=M48 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 2370 0 0 {name=l203 lab=sense_low}
 C {devices/lab_pin.sym} 380 2430 0 0 {name=l204 lab=sense}
 C {devices/lab_pin.sym} 340 2400 0 0 {name=l205 lab=VDD}
 C {devices/lab_pin.sym} 380 2400 0 0 {name=l206 lab=VSS}
 T {keeps sense below VDD} 340 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 2400 0 0 {name=M49 L=0.5 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2400 0 0 {name=M49 L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 2370 0 0 {name=l207 lab=sense}
 C {devices/lab_pin.sym} 500 2430 0 0 {name=l208 lab=sense_foot}
 C {devices/lab_pin.sym} 460 2400 0 0 {name=l209 lab=VP}
@@ -363,9 +363,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2100 0 0 {name=C14 model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1680 2070 0 0 {name=l247 lab=VPS}
 C {devices/lab_pin.sym} 1680 2130 0 0 {name=l248 lab=VSS}
 T {second set of VPS capacitors, so the shared gate line of the clamps and cascodes dips under 0.1 V on an edge} 960 2160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 2400 0 0 {name=M56 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2400 0 0 {name=M56 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 2370 0 0 {name=l249 lab=sense}
 C {devices/lab_pin.sym} 1340 2430 0 0 {name=l250 lab=VSS}
 C {devices/lab_pin.sym} 1300 2400 0 0 {name=l251 lab=INB}
 C {devices/lab_pin.sym} 1340 2400 0 0 {name=l252 lab=VSS}
-T {weak pull-down, so sense rests low while VP and VN are still rising at power-up and OFF cannot snap all three flags at once} 1300 2445 0 0 0.15 0.15 {}
+T {weak pull-down, so sense rests low while VP and VN are still rising at power-up and OFF cannot snap all three flags at once; short, because its channel charge pulls the sense chain under ground when INB falls} 1300 2445 0 0 0.15 0.15 {}

@@ -582,13 +582,13 @@ set shifter_devices {
     {XM17 nfet_01v8_lvt 200 0.15 40 out_center VN out_foot out_foot}
     {XM11 nfet_01v8 0.42 8 1 VDDIO VN OUT OUT}
     {XM46 pfet_01v8_lvt 8 0.6 1 sense_top OUT VDDIO VDDIO}
-    {XM47 pfet_01v8_lvt 8 0.35 1 sense_mid VP sense_top sense_top}
+    {XM47 pfet_01v8_lvt 12 0.35 1 sense_mid VP sense_top sense_top}
     {XM55 nfet_01v8_lvt 0.42 1 1 VDDIO VN sense_top VSS}
     {XM54 nfet_01v8_lvt 8 0.15 1 sense_mid VN sense_low VSS}
     {XM48 nfet_01v8_lvt 8 0.15 1 sense_low VDD sense VSS}
-    {XM49 nfet_01v8 2.2 0.5 1 sense VP sense_foot VSS}
+    {XM49 nfet_01v8 3 0.5 1 sense VP sense_foot VSS}
     {XM53 nfet_01v8 2 0.15 1 sense_foot INB VSS VSS}
-    {XM56 nfet_01v8 0.42 4 1 sense INB VSS VSS}
+    {XM56 nfet_01v8 0.42 1 1 sense INB VSS VSS}
     {XM50 pfet_01v8 0.42 1 1 sense OFF VDD VDD}
     {XM51 nfet_01v8_lvt 4 0.15 1 OFF sense VSS VSS}
     {XM52 pfet_01v8 4 0.15 1 OFF sense VDD VDD}

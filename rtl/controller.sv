@@ -214,8 +214,8 @@ module controller (
 
 endmodule
 
-// the rings are stopped whenever rst_n changes, so the asynchronous reset needs no
-// synchroniser in the ring domain
+// the asynchronous reset needs no synchroniser in the ring domain, because reset is held
+// low far longer than a ring takes to stop (40 ms minimum), so no ring edge meets its release
 module ring_counter (
     input  logic       ring,
     input  logic       rst_n,

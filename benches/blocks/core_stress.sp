@@ -43,7 +43,7 @@ rp0 code0 pcode0 1k
 rp1 code1 pcode1 1k
 rp2 code2 pcode2 1k
 
-* breakpoints every 5 ps from each group of data edges to 4 ns after its last one hold the step there, and the 20 us hold runs at up to 1 ns
+* breakpoints every 5 ps from each group of data edges to 4 ns after its last one hold the step there, and the 20 us hold runs at up to 10 ns
 vgrid0 grid0 0 pulse(0 1 5n 5p 5p 5p 20p 200)
 rgrid0 grid0 0 1meg
 vgrid1 grid1 0 pulse(0 1 20.0005u 5p 5p 5p 20p 1000)
@@ -53,7 +53,7 @@ rgrid1 grid1 0 1meg
 
 .control
 set num_threads=1
-tran 10p 20.0185u 0 1n
+tran 10p 20.0185u 0 10n
 write core_stress.raw
 
 * tap movement on the edges

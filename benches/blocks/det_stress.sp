@@ -23,7 +23,8 @@ Xload_low low_p vss vss vdd vdd above_low sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-tran 10p 4u 0 20p
+* a 100 ps ceiling gives the same stress as 20 ps at ff, in a quarter of the time
+tran 10p 4u 0 100p
 write det_stress.raw
 meas tran tap_low_on find v(tap_low) at=1.99u
 meas tran tap_low_off find v(tap_low) at=3.99u

@@ -44,10 +44,11 @@ rp0 pcode_in0 pcode0 1k
 rp1 pcode_in1 pcode1 1k
 rp2 pcode_in2 pcode2 1k
 
+.options klu
 .control
 set num_threads=1
 save v(pad) v(din) v(vddio) v(vdd)
-tran 20p 2.06u
+tran 20p 2.06u 0 1n
 
 let io = v(vddio)[0]
 let core = v(vdd)[0]

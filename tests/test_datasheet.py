@@ -1,0 +1,44 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("datasheet", Path(__file__).parent.parent / "benches" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+
+def test_worst_of_a_window_row_is_nearest_either_limit():
+    row = {"min": 0.5, "max": 1.2}
+    value, margin, where = datasheet.worst(row, [("tt", 0.7), ("ff", 1.1), ("ss", 0.6)])
+    assert (value, where) == (1.1, "ff")
+    assert margin == pytest.approx(100 * 0.1 / 1.2)
+    value, margin, where = datasheet.worst(row, [("ss", 0.52), ("ff", 1.1)])
+    assert (value, where) == (0.52, "ss")
+    assert margin == pytest.approx(4.0)
+
+
+def test_worst_of_a_maximum_row_in_both_orders():
+    row = {"max": 2.2}
+    for order in ([("tt", 2.0), ("ff", 2.3)], [("ff", 2.3), ("tt", 2.0)]):
+        value, margin, where = datasheet.worst(row, order)
+        assert (value, where) == (2.3, "ff")
+        assert margin < 0
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"min": 0.5, "max": 1.2, "unit": "V/ns"}) == "0.5 to 1.2 V/ns"
+    assert datasheet.limit_text({"max": 7, "unit": "ns"}) == "at most 7 ns"
+
+
+def test_missing_and_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("row,where,value,unit,netlist\ndelay,tt,six,ns,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(garbled)
+    headless = tmp_path / "headless.csv"
+    headless.write_text("delay tt 6.0\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(headless)

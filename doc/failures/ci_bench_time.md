@@ -1,0 +1,32 @@
+# Bench run times in the whole signoff run
+
+## What failed
+
+The whole signoff run of commit 611fd93 on a clean clone ended SIGNOFF FAIL after 2900 s. The driver bench at tt had not finished after its 20 minutes, so every row on it gave no value. Alone on an idle machine the same bench took about 10.5 minutes (104,318 time points at tt). In the whole run both configurations start together and signoff fills every core, so a bench's wall time is about twice its CPU time.
+
+The cost came from the step ceilings and from a clock, not from the circuit.
+
+| Bench | Cause | CPU per run before |
+|---|---|---|
+| driver | `.tran 50p` made 50 ps the largest step, so the step sat at 50 ps between edges for 4.7 us | 10.5 min at tt |
+| powerup | the bench clock ran for all 40 us while reset was held, which held the step near 0.7 ns | 8 min a supply order |
+| vclass | each VDD trial re-read the circuit (alterparam and reset), every 14 ns compare ran at a 10 ps ceiling, and a bisection on operating points that no row reads ran as well | 44 s a sample, 80 samples |
+| core_stress | the 20 us hold ran at a 1 ns ceiling | 4 min a corner, 13 runs with the planted fault |
+| layout_core_slew | a 20 ps ceiling for 2.06 us | several minutes a corner |
+| det_stress | a 20 ps ceiling for 4 us | 2.6 min a corner |
+
+## Fix
+
+Each deck sets a ceiling that the edges never reach, and the solver's error control takes the step down through each edge. Every change was checked against the earlier ceiling on the same netlist.
+
+| Bench | Change | Same figures | CPU per run after |
+|---|---|---|---|
+| driver | KLU, 1 ns ceiling | slews within 0.2%, delay equal to 1 ps, stress 2.138 against 2.140 V (tt, runs /tmp/speed/klu and klu_t1n) | 5.6 min at tt |
+| powerup | one clock pulse before the ramps, 20 ns ceiling | stress 1.922 and 2.116 V against 1.922 and 2.117 V (tt, runs /tmp/pu/c1_0 and c1_1) | 7 to 9 s |
+| vclass | sources altered in place, 100 ps ceiling, no operating-point bisection | boundaries within one bisection step (tt, 2 samples, run /tmp/timing/vclass2) | 8 s a sample |
+| core_stress | 10 ns ceiling in the hold; the edges keep their 5 ps breakpoints | 2.1972 V at ff either way | about 1 min |
+| layout_core_slew | KLU, 1 ns ceiling | 0.698 and 0.699 V/ns at tt (run /tmp/lcs) | 45 s |
+| det_stress | 100 ps ceiling | 2.15344 against 2.15336 V at ff (runs /tmp/ds100 and /tmp/ds20) | 35 s |
+| idle | KLU, 50 ns ceiling | 4.499 and 5.489 uA either way (ff, 70 C, run /tmp/idle50) | 6.4 min |
+
+det_ring and det_class keep their 10 ps ceilings, because their stress figure must resolve the rings' 30 ps spikes.

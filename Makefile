@@ -14,7 +14,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SAVED_BENCHES := driver powerup idle power core_stress core_powerup
 SAVE_FLAGS_driver := --currents pad
 
-.PHONY: all cells rtl saves test pytest signoff sim crossings clean
+.PHONY: all cells rtl saves test pytest signoff sim crossings flow clean
 
 all: cells rtl saves
 
@@ -76,6 +76,10 @@ signoff: all
 
 sim: all
 	signoff sim signoff/jarrah.toml driver --corner $(CORNER) --at vdd=$(VDD) --at vddio=$(VDDIO) --at temp=$(TEMP)
+
+# the controller through the stock OpenROAD flow on sky130hd, run afresh in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 # every crossing of the ranges on the driver bench and each block's shortest bench; writes doc/crossings.rst
 JOBS ?= 4

@@ -89,8 +89,9 @@ MIM capacitors split to VDDIO and VSS, part of them inside the drawn core.
 ## Running
 
 A fresh machine needs the tools of the image (ngspice, xschem, Icarus Verilog, Yosys, Magic,
-netgen and the SKY130 PDK under `PDK_ROOT`), Python with the packages in `requirements.txt`, and
-`signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is
+netgen, OpenROAD, KLayout, the OpenROAD flow scripts under `FLOW_HOME` and the SKY130 PDK under
+`PDK_ROOT`), Python with the packages in `requirements.txt`, and `signoff`, the project's sign-off
+command. Only a run whose last line reads `SIGNOFF PASS` is
 signed off.
 
 ```
@@ -105,8 +106,27 @@ make test
 | `make test` | the measurement tests with pytest, then `signoff run` on each configuration in `signoff/` |
 | `make core-lvs` | draws the driver core with layout/driver_core.tcl, runs Magic's DRC, extracts capacitance, matches with netgen, merges the fingers, and reruns the driver bench on the extracted core at CORNER, VDD, VDDIO and TEMP |
 | `make crossings` | the driver bench and each block's shortest bench at the crossings of the ranges that the corners miss; writes doc/crossings.rst |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, with its routing, antenna and DRC violations and its slack at the slow and fast corners |
 
 Items that are not met yet are listed in `signoff/pending`, which CI prints.
+
+## Controller flow
+
+`make flow` runs `flow/flow.py`, which takes the controller from `rtl/controller.sv` through
+synthesis, floorplan, placement, clock trees and routing in the stock OpenROAD flow scripts
+(`FLOW_HOME`) on sky130hd, in a fresh `build/flow`. It needs OpenROAD, Yosys and KLayout, and
+takes about 4 minutes on two cores. From the routed and extracted controller it prints the figures
+of the bench `flow` in `signoff/jarrah.toml`.
+
+| Line | Meaning |
+|---|---|
+| `violations = N` | routing DRC, antenna and KLayout DRC violations together |
+| `setup_slack = X`, twice | worst setup slack in ns at the slow, then the fast corner, 5% derate |
+| `hold_slack = X`, twice | worst hold slack in ns at the slow, then the fast corner, 5% derate |
+
+The last run of the routed controller gave 0 violations, setup slack 0.273 and 2.578 ns and hold
+slack 0.684 and 0.204 ns at the slow and fast corners. Its constraints, corners and figures are in
+`doc/flow.rst`.
 
 ## Layout of the repository
 
@@ -116,13 +136,15 @@ Items that are not met yet are listed in `signoff/pending`, which CI prints.
 | `spice/` | `driver_core` and `driver_top` as hand-written SPICE |
 | `layout/` | the Magic script of the drawn core, its DRC and extraction scripts, and the finger merge |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow script of the controller, its flow configuration and its SDC |
 | `benches/` | ngspice benches of the specification's rows, their measurement scripts, the code-table fit and the crossings runner |
 | `benches/blocks/` | block benches used in design, in rows and in the design review |
 | `measure/` | raw-file reader, edge, current, bit-error and stress measurements |
-| `tests/` | pytest tests of the measurements; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| `tests/` | pytest tests of the measurements and of the flow's report parsers; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `signoff/` | the locked limits, the configurations and the list of open items |
 | `doc/` | design review, crossings record, design notes, records of design failures and the layout picture |
 
 The design review and its runs are in `doc/design_review.rst`, the crossings in
-`doc/crossings.rst`, departures from the plan in `doc/plan_changes.rst`, and each design failure
-met so far, with its cause and fix, in `doc/failures/`.
+`doc/crossings.rst`, the controller's flow in `doc/flow.rst`, departures from the plan in
+`doc/plan_changes.rst`, and each design failure met so far, with its cause and fix, in
+`doc/failures/`.

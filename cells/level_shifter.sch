@@ -363,7 +363,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2100 0 0 {name=C14 model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1680 2070 0 0 {name=l247 lab=VPS}
 C {devices/lab_pin.sym} 1680 2130 0 0 {name=l248 lab=VSS}
 T {second set of VPS capacitors, so the shared gate line of the clamps and cascodes dips under 0.1 V on an edge} 960 2160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 2400 0 0 {name=M56 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2400 0 0 {name=M56 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 2370 0 0 {name=l249 lab=sense}
 C {devices/lab_pin.sym} 1340 2430 0 0 {name=l250 lab=VSS}
 C {devices/lab_pin.sym} 1300 2400 0 0 {name=l251 lab=INB}

@@ -220,3 +220,14 @@ sense in each shifter rather than a delay line, which no VDD-domain line could m
 process and supplies. The extracted driver bench gives 6.50 to 6.77 ns at ss, 5.84 to 6.12 ns at
 tt and 5.16 to 5.17 ns at ff, with stress 2.071, 2.069 and 2.194 V
 (doc/failures/core_release_wait.md).
+
+The whole signoff run of that revision found three more. The driver bench at tt did not finish
+within its 20 minutes, because the step ceilings of the decks, not the circuit, set the number of
+time points; the ceilings now sit above every edge and the figures agree with the finer runs
+(doc/failures/ci_bench_time.md). core_stress gave 2.26 V at sf on the release sense cascode,
+which the replica outran on the first edge, and the weak sense pull-down's channel charge then
+pulled the sense chain 0.1 V under ground when INB fell. The cascode is now 12 um, the sink
+3 um and the pull-down 0.42/0.5 um; core_stress gives 2.166 V at sf and 2.198 V at ff, and the
+driver bench 6.70 ns at ss (doc/failures/core_sense_edges.md). A bootstrap capacitor across the
+cascode, tried first, dragged sense_top down on the other edge, and the wide keeper that held it
+raised the idle current to 21 uA.

@@ -588,7 +588,7 @@ set shifter_devices {
     {XM48 nfet_01v8_lvt 8 0.15 1 sense_low VDD sense VSS}
     {XM49 nfet_01v8 3 0.5 1 sense VP sense_foot VSS}
     {XM53 nfet_01v8 2 0.15 1 sense_foot INB VSS VSS}
-    {XM56 nfet_01v8 0.42 1 1 sense INB VSS VSS}
+    {XM56 nfet_01v8 0.42 0.5 1 sense INB VSS VSS}
     {XM50 pfet_01v8 0.42 1 1 sense OFF VDD VDD}
     {XM51 nfet_01v8_lvt 4 0.15 1 OFF sense VSS VSS}
     {XM52 pfet_01v8 4 0.15 1 OFF sense VDD VDD}

@@ -29,19 +29,19 @@ Steps 1, 2, 4 and 6).
 
 ## Results
 
-Figures from single runs of the driver bench through signoff sim on the extracted core (runs /tmp/runs/core/drv_tt, drv_ss and drv_ff). The crossings in doc/crossings.rst are from the previous core revision, on the schematic.
+Figures from signoff sim runs of the driver, power-up, idle, power and core_stress benches at the five corners, on the extracted driver core with the other blocks as schematics (run /tmp/ver2, the level shifter's release sense before its weak pull-down was shortened from 0.42/1 to 0.42/0.5 um). The whole signoff run gives the figures of record; `make datasheet` writes them to doc/datasheet.md. The crossings in doc/crossings.rst are from an earlier core revision, on the schematic.
 
-| Row | Limit | tt (extracted) | ss (extracted) | ff (extracted) | Status |
-|---|---|---|---|---|---|
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | met |
-| rise slew into 20 pF | 0.5 to 1.2 V/ns | 0.73 | 0.80 | 0.76 | met |
-| fall slew into 20 pF | 0.5 to 1.2 V/ns | 0.70 | 0.82 | 0.77 | met |
-| input-to-pad delay | at most 7 ns | 6.12 | 6.77 | 5.17 | met |
-| terminal voltage | at most 2.2 V | 2.07 | 2.07 | 2.19 | met |
-| calibration time | at most 2 us | 1.41 | 1.41 | 1.41 | met |
-| codes (NCODE, PCODE) | | 4, 5 | 6, 7 | 3, 4 | |
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| rise slew into 20 pF (V/ns) | 0.5 to 1.2 | 0.70 | 0.75 | 0.75 | 0.74 | 0.70 |
+| fall slew into 20 pF (V/ns) | 0.5 to 1.2 | 0.70 | 0.82 | 0.77 | 0.76 | 0.81 |
+| input-to-pad delay (ns) | at most 7 | 5.98 | 6.70 | 5.24 | 5.72 | 6.15 |
+| terminal voltage, driver bench (V) | at most 2.2 | 2.08 | 2.02 | 2.19 | 2.18 | 2.12 |
+| calibration time (us) | at most 2 | 1.41 | 1.41 | 1.41 | 1.41 | 1.41 |
+| codes (NCODE, PCODE) | | 4, 5 | 6, 7 | 3, 4 | 4, 6 | 5, 5 |
 
-The drawn core (signoff/driver_core.toml) ended SIGNOFF PASS: zero DRC errors, an LVS match, both slew rows and the planted layout fault. Open items are in `signoff/pending`.
+Idle current at ff, 70 C and top supplies is 4.53 uA with the pad high and 5.60 uA with it low (limit 6 uA), and average power at tt with a 25 MHz square wave is 9.18 mW (limit 12 mW). The stress margins are thin at ff: 2.185 V on the driver bench, 2.198 V on core_stress and 2.194 V at power-up. Open items are in `signoff/pending`.
 
 ## Operation
 
@@ -107,6 +107,7 @@ make test
 | `make core-lvs` | draws the driver core with layout/driver_core.tcl, runs Magic's DRC, extracts capacitance, matches with netgen, merges the fingers, and reruns the driver bench on the extracted core at CORNER, VDD, VDDIO and TEMP |
 | `make crossings` | the driver bench and each block's shortest bench at the crossings of the ranges that the corners miss; writes doc/crossings.rst |
 | `make logic` | the controller's self-checking testbench and its reset test in Icarus; prints a line for each failed check, then `failures = N` and `reset_unknowns = N` |
+| `make datasheet` | writes doc/datasheet.md and its plots (doc/datasheet_edges.png, doc/datasheet_slew.png) from the last `make signoff`, with every row of the specification, its limit, worst figure, margin and where it occurred, each tagged model, schematic or extracted core |
 
 Items that are not met yet are listed in `signoff/pending`, which CI prints.
 

@@ -17,10 +17,10 @@ The last case showed a second cause. The weak pull-down XM56 (0.42/4 um, added i
 
 ## Fix
 
-XM47 is 12 um, so it charges sense_mid as fast as the replica lifts sense_top, and XM56 is 0.42/1 um, a quarter of the channel charge. The sink XM49 is 3 um (2.2 um before), which recovers the fall delay that the wider cascode costs. The keeper stays 0.42/1 um.
+XM47 is 12 um, so it charges sense_mid as fast as the replica lifts sense_top. The sink XM49 is 3 um (2.2 um before), which recovers the fall delay that the wider cascode costs. The keeper stays 0.42/1 um. XM56 is 0.42/0.5 um, an eighth of the channel charge: at 0.42/1 um the drawn core still gave 2.2013 V on XM54 at ff with the 3 um sink (run /tmp/ver2).
 
 | Run | Figure |
 |---|---|
 | core_stress, sf (netlist of the fix, run /tmp/v/sC_sf) | 2.166 V, output stage XM8; XM47 no longer the worst device |
-| core_stress, ff (run /tmp/v/sC_ff) | 2.198 V, latch cascode XM7 on the first edge |
+| core_stress, ff (netlist of the fix with XM56 0.42/0.5 um, run /tmp/v/x1) | 2.198 V, latch cascode XM7 on the first edge, as before this change |
 | driver bench, ss (run /tmp/v/dC) | delay 6.712 ns rising, 6.548 ns falling; 6.80 ns falling with the 2.2 um sink (run /tmp/v/dA) |

@@ -14,9 +14,9 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SAVED_BENCHES := driver powerup idle power core_stress core_powerup
 SAVE_FLAGS_driver := --currents pad
 
-.PHONY: all cells rtl saves test pytest signoff sim crossings clean
+.PHONY: all cells rtl saves model model-bench test pytest signoff sim crossings clean
 
-all: cells rtl saves
+all: cells rtl saves model
 
 cells: $(CELL_NETLISTS)
 
@@ -32,6 +32,17 @@ rtl: build/rtl/controller.vvp
 build/rtl/controller.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+# the Verilog-A driver model, which every ngspice run of signoff loads
+model: build/model/driver.osdi
+
+build/model/driver.osdi: model/driver.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# the model against the extracted core at one corner
+model-bench: all build/layout/driver_core.spice
+	signoff sim signoff/jarrah.toml model --corner $(CORNER)
 
 # the node list that each bench saves for the stress measurement
 saves: $(SAVED_BENCHES:%=build/benches/%_saves.spice)

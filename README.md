@@ -88,7 +88,7 @@ MIM capacitors split to VDDIO and VSS, part of them inside the drawn core.
 
 ## Running
 
-A fresh machine needs the tools of the image (ngspice, xschem, Icarus Verilog, Yosys, Magic,
+A fresh machine needs the tools of the image (ngspice, OpenVAF, xschem, Icarus Verilog, Yosys, Magic,
 netgen and the SKY130 PDK under `PDK_ROOT`), Python with the packages in `requirements.txt`, and
 `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is
 signed off.
@@ -105,8 +105,33 @@ make test
 | `make test` | the measurement tests with pytest, then `signoff run` on each configuration in `signoff/` |
 | `make core-lvs` | draws the driver core with layout/driver_core.tcl, runs Magic's DRC, extracts capacitance, matches with netgen, merges the fingers, and reruns the driver bench on the extracted core at CORNER, VDD, VDDIO and TEMP |
 | `make crossings` | the driver bench and each block's shortest bench at the crossings of the ranges that the corners miss; writes doc/crossings.rst |
+| `make model` | compiles the Verilog-A driver model, model/driver.va, with OpenVAF into build/model/driver.osdi, which every ngspice run of signoff loads |
+| `make model-bench` | the model bench at CORNER: block runs of the extracted core, the fit, and both edges of core and model at the code that calibration chooses |
 
 Items that are not met yet are listed in `signoff/pending`, which CI prints.
+
+## Model
+
+The driver model (model/driver.va, described in doc/model.rst) is fitted afresh at each corner
+by the model bench, a command bench of signoff/jarrah.toml. It runs the unit and gate benches of
+the extracted core and det_count, fits the model's parameters, works out the codes that the
+controller latches from the ring counts and the supply classes, and runs the extracted core's
+edge bench and the model at those codes into 20 pF. It writes the fitted parameters to
+model_parameters.toml in its run folder, and `python3 -m model.fit FOLDER` fits them again from
+the runs kept there.
+
+```
+make model-bench CORNER=tt
+```
+
+| Figure | Meaning |
+|---|---|
+| count_n, count_p | ring counts in the 1 us window (det_count) |
+| ncode, pcode | codes from the controller's table for those counts and the corner's supply classes |
+| slew_rise_core, slew_fall_core | 20 to 80% slew of the extracted core at those codes, V/ns |
+| slew_rise_model, slew_fall_model | the same of the model, V/ns |
+| delay_rise_core, delay_fall_core, delay_rise_model, delay_fall_model | DIN to pad delay, 50% to 50%, ns |
+| slew_rise_error, slew_fall_error | model against core, in % of the core's slew; the rows model_slew_rise and model_slew_fall hold them to 15% at tt |
 
 ## Layout of the repository
 
@@ -116,6 +141,7 @@ Items that are not met yet are listed in `signoff/pending`, which CI prints.
 | `spice/` | `driver_core` and `driver_top` as hand-written SPICE |
 | `layout/` | the Magic script of the drawn core, its DRC and extraction scripts, and the finger merge |
 | `rtl/` | the controller and its d_cosim wrapper |
+| `model/` | the Verilog-A driver model, its fit to block runs and the model bench |
 | `benches/` | ngspice benches of the specification's rows, their measurement scripts, the code-table fit and the crossings runner |
 | `benches/blocks/` | block benches used in design, in rows and in the design review |
 | `measure/` | raw-file reader, edge, current, bit-error and stress measurements |

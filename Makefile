@@ -101,6 +101,13 @@ crossings: all
 logic:
 	$(PYTHON) -m tb.bench
 
+# the model over N seeded samples, with the calibrated codes and at a fixed code; the model bench
+# fits each process from its own block runs first
+N ?= 200
+mc: all build/layout/driver_core.spice
+	signoff sim signoff/jarrah.toml model --corner tt,ss,ff,sf,fs -j 5 --out build/mc/fits
+	PYTHONPATH=. $(PYTHON) -m model.mc build/mc/fits/spec/model -n $(N) --out build/mc --plot doc/mc.png
+
 # doc/datasheet.md and its plots, from the last make signoff
 datasheet:
 	PYTHONPATH=. $(PYTHON) benches/datasheet.py

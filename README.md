@@ -107,6 +107,7 @@ make test
 | `make core-lvs` | draws the driver core with layout/driver_core.tcl, runs Magic's DRC, extracts capacitance, matches with netgen, merges the fingers, and reruns the driver bench on the extracted core at CORNER, VDD, VDDIO and TEMP |
 | `make crossings` | the driver bench and each block's shortest bench at the crossings of the ranges that the corners miss; writes doc/crossings.rst |
 | `make logic` | the controller's self-checking testbench and its reset test in Icarus; prints a line for each failed check, then `failures = N` and `reset_unknowns = N` |
+| `make mc N=200` | fits the model at the five corners with the model bench, then runs it over N seeded samples of process, VDD, VDDIO and temperature with the controller's codes and at code 4; prints the slew ranges and spread_ratio and plots doc/mc.png |
 | `make datasheet` | writes doc/datasheet.md and its plots (doc/datasheet_edges.png, doc/datasheet_slew.png) from the last `make signoff`, with every row of the specification, its limit, worst figure, margin and where it occurred, each tagged model, schematic or extracted core |
 
 Items that are not met yet are listed in `signoff/pending`, which CI prints.

@@ -119,12 +119,17 @@ def commit_of(root):
     return done.stdout.strip() or "an uncommitted tree"
 
 
-def row_table(configuration, rows, values, pending, run):
+def row_table(configuration, rows, values, pending, run, extra=None):
     lines = ["| Row | Limit | Worst | Margin | Where | From | Status |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         key = f"{configuration}:spec:{name}"
         found = values.get(name)
         tag = tag_of(row, configuration)
+        if not found and extra and row["figure"] in extra:
+            found, source = extra[row["figure"]]
+            tag, row_run = tag, source
+        else:
+            row_run = run
         stretch = " (stretch)" if row.get("stretch") else ""
         if not found:
             reason = pending.get(key, "no value in the last run")
@@ -137,7 +142,7 @@ def row_table(configuration, rows, values, pending, run):
             status = "missed, gates nothing"
         margin_text = f"{margin:.1f}%" if (row.get("max") or row.get("min")) else f"{margin:.3g}"
         lines.append(f"| {row['about']}{stretch} | {limit_text(row)} | {value:.4g} {unit} | {margin_text} | "
-                     f"{where} | {tag}, {run} | {status} |")
+                     f"{where} | {tag}, {row_run} | {status} |")
     return lines
 
 
@@ -229,7 +234,7 @@ def mc_lines(summary_path, pending):
         f"(seed {summary['seed']}), once with the codes that the controller's table gives and once at "
         f"code {summary.get('fixed_code', 4)} for both stages.",
         "",
-        "| Case | Rise slew (V/ns) | Fall slew (V/ns) | Spread (max over min) |",
+        "| Case | Rise slew (V/ns) | Fall slew (V/ns) | Spread (5 to 95% range over median) |",
         "|---|---|---|---|",
         f"| compensated | {compensated['rise_min']:.2f} to {compensated['rise_max']:.2f} | "
         f"{compensated['fall_min']:.2f} to {compensated['fall_max']:.2f} | {compensated['spread']:.2f} |",
@@ -251,12 +256,20 @@ def main(argv=None):
     pending = pending_keys(root / "signoff" / "pending")
     run = f"signoff run of {commit_of(root)}"
 
+    extra = {}
+    summary_path = root / "build" / "mc" / "summary.json"
+    if summary_path.exists():
+        ratio = json.loads(summary_path.read_text()).get("spread_ratio")
+        if ratio is None:
+            raise DatasheetError(f"{summary_path} has no spread_ratio")
+        extra["mc.spread_ratio"] = ([("tt", ratio)], f"make mc on {commit_of(root)}")
+
     sections = []
     for configuration in ("jarrah", "driver_core"):
         spec_folder = root / "build" / "signoff" / configuration / "spec"
         rows = load_rows(root / "signoff" / f"{configuration}.toml")
         values = read_values(spec_folder / "values.csv")
-        sections.append((configuration, row_table(configuration, rows, values, pending, run)))
+        sections.append((configuration, row_table(configuration, rows, values, pending, run, extra)))
 
     spec_folder = root / "build" / "signoff" / "jarrah" / "spec"
     figures = corner_figures(spec_folder)

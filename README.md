@@ -29,19 +29,17 @@ Steps 1, 2, 4 and 6).
 
 ## Results
 
-Figures from signoff sim runs of the driver, power-up, idle, power and core_stress benches at the five corners, on the extracted driver core with the other blocks as schematics (run /tmp/ver2, the level shifter's release sense before its weak pull-down was shortened from 0.42/1 to 0.42/0.5 um). The whole signoff run gives the figures of record; `make datasheet` writes them to doc/datasheet.md. The crossings in doc/crossings.rst are from an earlier core revision, on the schematic.
+The figures of record are in doc/datasheet.md, which `make datasheet` writes from the whole signoff run of commit 571af95 on a clean clone (SIGNOFF OPEN for jarrah, with only stress_settled_io_high open, and SIGNOFF PASS for driver_core). The driver, power-up, idle, power and core benches simulate the extracted driver core with the other blocks as schematics.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | rise slew into 20 pF (V/ns) | 0.5 to 1.2 | 0.70 | 0.75 | 0.75 | 0.74 | 0.70 |
 | fall slew into 20 pF (V/ns) | 0.5 to 1.2 | 0.70 | 0.82 | 0.77 | 0.76 | 0.81 |
-| input-to-pad delay (ns) | at most 7 | 5.98 | 6.70 | 5.24 | 5.72 | 6.15 |
-| terminal voltage, driver bench (V) | at most 2.2 | 2.08 | 2.02 | 2.19 | 2.18 | 2.12 |
-| calibration time (us) | at most 2 | 1.41 | 1.41 | 1.41 | 1.41 | 1.41 |
+| input-to-pad delay (ns) | at most 7 | 5.97 | 6.69 | 5.24 | 5.71 | 6.14 |
 | codes (NCODE, PCODE) | | 4, 5 | 6, 7 | 3, 4 | 4, 6 | 5, 5 |
 
-Idle current at ff, 70 C and top supplies is 4.53 uA with the pad high and 5.60 uA with it low (limit 6 uA), and average power at tt with a 25 MHz square wave is 9.18 mW (limit 12 mW). The stress margins are thin at ff: 2.185 V on the driver bench, 2.198 V on core_stress and 2.194 V at power-up. Open items are in `signoff/pending`.
+In the same run the largest terminal voltage is 2.185 V on the driver bench, 2.196 V at power-up and 2.198 V on core_stress, all at ff, so the stress margins are thin. Idle current at ff, 70 C and top supplies is 5.60 uA (limit 6 uA), average power at tt 9.18 mW (limit 12 mW), and calibration takes 1.41 us. The model's slews are within 2.2% (rise) and 0.4% (fall) of the extracted core at tt. The controller's testbench and reset test report no failure and no unknown output, and the routed controller has no violation, with 0.27 ns setup and 0.20 ns hold slack as its worst. The model Monte Carlo (200 samples) keeps every calibrated edge within 0.5 to 1.2 V/ns, with a spread ratio of 0.76 against the stretch row's 0.5. The crossings in doc/crossings.rst are from an earlier core revision, on the schematic. Open items are in `signoff/pending`.
 
 ## Operation
 

@@ -39,7 +39,7 @@ The figures of record are in doc/datasheet.md, which `make datasheet` writes fro
 | input-to-pad delay (ns) | at most 7 | 5.97 | 6.69 | 5.24 | 5.71 | 6.14 |
 | codes (NCODE, PCODE) | | 4, 5 | 6, 7 | 3, 4 | 4, 6 | 5, 5 |
 
-In the same run the largest terminal voltage is 2.185 V on the driver bench, 2.196 V at power-up and 2.198 V on core_stress, all at ff, so the stress margins are thin. Idle current at ff, 70 C and top supplies is 5.60 uA (limit 6 uA), average power at tt 9.18 mW (limit 12 mW), and calibration takes 1.41 us. The model's slews are within 2.2% (rise) and 0.4% (fall) of the extracted core at tt. The controller's testbench and reset test report no failure and no unknown output, and the routed controller has no violation, with 0.27 ns setup and 0.20 ns hold slack as its worst. The model Monte Carlo (200 samples) keeps every calibrated edge within 0.5 to 1.2 V/ns, with a spread ratio of 0.76 against the stretch row's 0.5. The crossings in doc/crossings.rst are from an earlier core revision, on the schematic. Open items are in `signoff/pending`.
+In the same run the largest terminal voltage is 2.185 V on the driver bench, 2.196 V at power-up and 2.198 V on core_stress, all at ff, so the stress margins are thin. Idle current at ff, 70 C and top supplies is 5.60 uA (limit 6 uA), average power at tt 9.18 mW (limit 12 mW), and calibration takes 1.41 us. The model's slews are within 2.2% (rise) and 0.4% (fall) of the extracted core at tt. The controller's testbench and reset test report no failure and no unknown output, and the routed controller has no violation, with 0.27 ns setup and 0.20 ns hold slack as its worst. The model Monte Carlo (200 samples) keeps every calibrated edge within 0.5 to 1.2 V/ns, with a spread ratio of 0.76 against the stretch row's 0.5. The crossings in doc/crossings.rst are from an earlier core revision, on the schematic; doc/crossings_sense_revision.md reruns core_stress at 26 crossings and the driver bench at six on the extracted core of this revision, which miss the stress limit only with VDDIO at 3.41 V or above. Open items are in `signoff/pending`.
 
 ## Operation
 
@@ -106,6 +106,9 @@ make test
 | `make crossings` | the driver bench and each block's shortest bench at the crossings of the ranges that the corners miss; writes doc/crossings.rst |
 | `make logic` | the controller's self-checking testbench and its reset test in Icarus; prints a line for each failed check, then `failures = N` and `reset_unknowns = N` |
 | `make mc N=200` | fits the model at the five corners with the model bench, then runs it over N seeded samples of process, VDD, VDDIO and temperature with the controller's codes and at code 4; prints the slew ranges and spread_ratio and plots doc/mc.png |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, with its routing, antenna and DRC violations and its slack at the slow and fast corners |
+| `make model` | compiles the Verilog-A driver model, model/driver.va, with OpenVAF into build/model/driver.osdi, which every ngspice run of signoff loads |
+| `make model-bench` | the model bench at CORNER: block runs of the extracted core, the fit, and both edges of core and model at the code that calibration chooses |
 | `make datasheet` | writes doc/datasheet.md and its plots (doc/datasheet_edges.png, doc/datasheet_slew.png) from the last `make signoff`, with every row of the specification, its limit, worst figure, margin and where it occurred, each tagged model, schematic or extracted core |
 
 Items that are not met yet are listed in `signoff/pending`, which CI prints.
@@ -174,9 +177,7 @@ low, as in the hardware.
 To refit the ring model, rerun det_count at the 20 points with
 `signoff sim signoff/jarrah.toml det_count --corner P --at vdd=V --at temp=T` and pass the outputs to
 `python3 -m tb.fit_rings`.
-| `make flow` | the controller through the stock OpenROAD flow on sky130hd, with its routing, antenna and DRC violations and its slack at the slow and fast corners |
 
-Items that are not met yet are listed in `signoff/pending`, which CI prints.
 
 ## Controller flow
 
@@ -192,13 +193,11 @@ of the bench `flow` in `signoff/jarrah.toml`.
 | `setup_slack = X`, twice | worst setup slack in ns at the slow, then the fast corner, 5% derate |
 | `hold_slack = X`, twice | worst hold slack in ns at the slow, then the fast corner, 5% derate |
 
-The last run of the routed controller gave 0 violations, setup slack 0.273 and 2.578 ns and hold
-slack 0.684 and 0.204 ns at the slow and fast corners. Its constraints, corners and figures are in
+`make flow` on the routed and extracted controller gave 0 violations, setup slack 0.273 and 2.578 ns
+and hold slack 0.684 and 0.204 ns at the slow and fast corners, and the signoff run of 571af95 the
+same worst figures (0.273 and 0.204 ns). Its constraints, corners and figures are in
 `doc/flow.rst`.
-| `make model` | compiles the Verilog-A driver model, model/driver.va, with OpenVAF into build/model/driver.osdi, which every ngspice run of signoff loads |
-| `make model-bench` | the model bench at CORNER: block runs of the extracted core, the fit, and both edges of core and model at the code that calibration chooses |
 
-Items that are not met yet are listed in `signoff/pending`, which CI prints.
 
 ## Model
 

@@ -14,7 +14,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SAVED_BENCHES := driver powerup idle power core_stress core_powerup
 SAVE_FLAGS_driver := --currents pad
 
-.PHONY: all cells rtl saves model model-bench test pytest signoff sim crossings logic flow datasheet mc clean
+.PHONY: all cells rtl saves model model-bench test pytest signoff sim crossings margins mc-fits logic flow datasheet mc clean
 
 all: cells rtl saves model
 
@@ -73,7 +73,7 @@ pytest:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the configurations run side by side, each into its own log, which is printed whole after all end
-signoff: all
+signoff: all build/mc/fits.done
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -97,6 +97,10 @@ JOBS ?= 4
 crossings: all
 	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
+# break-before-make margins at code 7 over the ends of the ranges, schematic and extracted
+margins: all build/layout/driver_core.spice
+	$(PYTHON) benches/margins.py --jobs $(JOBS)
+
 # the controller's self-checking testbench and its reset test, both in Icarus
 logic:
 	$(PYTHON) -m tb.bench
@@ -104,9 +108,18 @@ logic:
 # the model over N seeded samples, with the calibrated codes and at a fixed code; the model bench
 # fits each process from its own block runs first
 N ?= 200
-mc: all build/layout/driver_core.spice
-	signoff sim signoff/jarrah.toml model --corner tt,ss,ff,sf,fs -j 5 --out build/mc/fits
+mc: build/mc/fits.done
 	PYTHONPATH=. $(PYTHON) -m model.mc build/mc/fits/spec/model -n $(N) --out build/mc --plot doc/mc.png
+
+# the model bench at the five processes, whose fits the Monte Carlo and the signoff bench mc draw from
+mc-fits: build/mc/fits.done
+
+build/mc/fits.done: $(CELL_NETLISTS) build/layout/driver_core.spice build/model/driver.osdi $(RTL) \
+		$(wildcard model/*.py) benches/code_table.py benches/model_edge.sp benches/blocks/det_count.sp \
+		benches/blocks/core_unit_sweep.sp benches/blocks/core_edge.sp signoff/jarrah.toml
+	rm -rf build/mc/fits $@
+	signoff sim signoff/jarrah.toml model --corner tt,ss,ff,sf,fs -j 5 --out build/mc/fits
+	touch $@
 
 # doc/datasheet.md and its plots, from the last make signoff
 datasheet:

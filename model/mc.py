@@ -180,18 +180,36 @@ def cards(fits):
     return found
 
 
+def check_netlist(fits, netlist):
+    """Each fit must come from the same netlist that this run simulates, or its parameters are stale."""
+    def circuit(path):
+        return [line for line in Path(path).read_text().splitlines() if not line.startswith("*")]
+
+    expected = circuit(netlist)
+    for process in PROCESSES:
+        path = Path(fits) / process / "cells.spice"
+        if not path.exists():
+            raise MonteCarloError(f"{path} is missing: run make mc-fits first")
+        if circuit(path) != expected:
+            raise MonteCarloError(f"the {process} fit in {fits} was made on another netlist than {netlist}: "
+                                  "run make mc-fits again")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the driver model over seeded samples, with and without calibration")
     parser.add_argument("fits", help="folder with one run folder of the model bench for each process")
     parser.add_argument("-n", "--samples", type=int, default=200)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--out", default="build/mc")
-    parser.add_argument("--plot", default="doc/mc.png")
+    parser.add_argument("--plot", default="doc/mc.png", help="the plot to write, or an empty string for none")
+    parser.add_argument("--netlist", help="the netlist that every fit must have been made on")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
     if not OSDI.exists():
         raise MonteCarloError(f"{OSDI} is missing: run make model first")
 
+    if arguments.netlist:
+        check_netlist(arguments.fits, arguments.netlist)
     out = Path(arguments.out)
     generator = np.random.default_rng(arguments.seed)
     mismatch = read_mismatch()
@@ -212,7 +230,8 @@ def main(argv=None):
     result = summary_of(samples, arguments.seed)
     (out / "summary.json").write_text(json.dumps(result, indent=1) + "\n")
     (out / "samples.json").write_text(json.dumps(samples, indent=0, default=float) + "\n")
-    plot(samples, arguments.plot)
+    if arguments.plot:
+        plot(samples, arguments.plot)
     for name in ("compensated", "fixed"):
         part = result[name]
         print(f"{name}: rise {part['rise_min']:.3f} to {part['rise_max']:.3f} V/ns, "

@@ -29,3 +29,26 @@ def test_missing_or_short_mismatch_table_fails(tmp_path):
     short.write_text("vdd_boundary_sigma = 0.006\n")
     with pytest.raises(mc.MonteCarloError):
         mc.read_mismatch(short)
+
+
+def fits_on(folder, text):
+    for process in mc.PROCESSES:
+        (folder / process).mkdir(parents=True)
+        (folder / process / "cells.spice").write_text(f"* The cells of bench model\n{text}")
+
+
+def test_fits_on_the_same_netlist_pass_whatever_their_title(tmp_path):
+    fits_on(tmp_path / "fits", ".subckt a x\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench mc\n.subckt a x\n.ends\n")
+    mc.check_netlist(tmp_path / "fits", netlist)
+
+
+def test_fits_on_another_netlist_or_missing_fail(tmp_path):
+    fits_on(tmp_path / "fits", ".subckt a x\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt a y\n.ends\n")
+    with pytest.raises(mc.MonteCarloError, match="another netlist"):
+        mc.check_netlist(tmp_path / "fits", netlist)
+    with pytest.raises(mc.MonteCarloError, match="missing"):
+        mc.check_netlist(tmp_path / "none", netlist)

@@ -47,7 +47,7 @@ rp2 pcode_in2 pcode2 1k
 .options klu
 .control
 set num_threads=1
-save v(pad) v(din) v(vddio) v(vdd)
+save v(pad) v(din) v(vddio) v(vdd) v(xcore.ng0) v(xcore.ng1) v(xcore.ng2) v(xcore.pg0) v(xcore.pg1) v(xcore.pg2)
 tran 20p 2.06u 0 1n
 
 let io = v(vddio)[0]
@@ -73,6 +73,19 @@ echo "slew_rise = $&slew_rise"
 echo "slew_fall = $&slew_fall"
 echo "delay_rise = $&delay_rise"
 echo "delay_fall = $&delay_fall"
+
+* break-before-make margin between the gates at 0.35 V of drive, positive when the leaving stack is off first
+let ng = max(v(xcore.ng0), max(v(xcore.ng1), v(xcore.ng2)))
+let pg = io - min(v(xcore.pg0), min(v(xcore.pg1), v(xcore.pg2)))
+let fall_start = in_fall - 1n
+meas tran up_off when pg=0.35 fall=1 from=$&fall_start
+meas tran down_on when ng=0.35 rise=1 from=$&fall_start
+meas tran down_off when ng=0.35 fall=1 from=4n
+meas tran up_on when pg=0.35 rise=1 from=4n
+let bbm_fall = (down_on - up_off)*1e9
+let bbm_rise = (up_on - down_off)*1e9
+echo "bbm_fall = $&bbm_fall"
+echo "bbm_rise = $&bbm_rise"
 .endc
 
 .end

@@ -330,12 +330,12 @@ C {devices/lab_pin.sym} 1100 2430 0 0 {name=l228 lab=sense_low}
 C {devices/lab_pin.sym} 1060 2400 0 0 {name=l229 lab=VN}
 C {devices/lab_pin.sym} 1100 2400 0 0 {name=l230 lab=VSS}
 T {cascode at VN, so the VDD clamp below never holds more than VN from its drain} 1060 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=M55 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=M55 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 0 {name=l231 lab=VDDIO}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l232 lab=sense_top}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l233 lab=VN}
-C {devices/lab_pin.sym} 1220 2400 0 0 {name=l234 lab=VSS}
-T {lvt keeper holds sense_top above VN less a threshold while the replica is off, so the replica stays under 2.1 V} 1180 2445 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=l234 lab=sense_top}
+T {lvt keeper holds sense_top near VN less a threshold while the replica is off, so the replica stays under 2.2 V; deep n-well with bulk on source, since the body effect left sense_top at 1.41 V at fs, 70 C, 3.6 V; 8 um long, so the lvt sense cascode's leakage it feeds stays near 0.07 uA a shifter} 1180 2445 0 0 0.15 0.15 {}
 T {stronger than M1, because it also charges M15 and the b cascodes on a rising edge} 580 345 0 0 0.15 0.15 {}
 T {2 um feet: enough for the drawn latch loads; wider ones pull the centers under ground on an edge} 460 375 0 0 0.15 0.15 {}
 T {48 um, so PG is released within the sense wait without loading top_b past the rise delay} 100 985 0 0 0.15 0.15 {}

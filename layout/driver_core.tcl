@@ -587,7 +587,7 @@ set shifter_devices {
     {XM46 pfet_01v8_lvt 8 0.6 1 sense_top OUT VDDIO VDDIO}
     {XM47 pfet_01v8_lvt 12 0.35 1 sense_mid VP sense_top sense_top}
     {XM59 pfet_01v8 3 1 1 sense_mid sense_low sense_mid sense_mid}
-    {XM55 nfet_01v8_lvt 0.42 1 1 VDDIO VN sense_top VSS}
+    {XM55 nfet_01v8_lvt 0.42 8 1 VDDIO VN sense_top sense_top}
     {XM54 nfet_01v8_lvt 8 0.15 1 sense_mid VN sense_low VSS}
     {XM48 nfet_01v8_lvt 8 0.15 1 sense_low VDD sense VSS}
     {XM49 nfet_01v8 3 0.5 1 sense VP sense_foot VSS}

@@ -41,6 +41,10 @@ def run(bench, case, out):
         found = figures_of(folder)
     except RuntimeError as error:
         return bench, case, None, str(error)
+
+    # the figures are in the logs; a run's waveforms take up to a gigabyte
+    for raw in folder.rglob("*.raw"):
+        raw.unlink()
     missing = [name for name in BENCHES[bench][1] if name not in found]
     if missing:
         return bench, case, None, f"no {', '.join(missing)} printed"

@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 220 300 0 0 {name=l7 lab=VPS}
 C {devices/lab_pin.sym} 260 300 0 0 {name=l8 lab=top_a}
 T {clamp holds the top node at VPS plus a threshold} 220 375 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 300 0 0 {name=M3 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 270 0 0 {name=l9 lab=drop_a}
+C {devices/lab_pin.sym} 380 270 0 0 {name=l9 lab=center_a}
 C {devices/lab_pin.sym} 380 330 0 0 {name=l10 lab=foot_a}
 C {devices/lab_pin.sym} 340 300 0 0 {name=l11 lab=VN}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l12 lab=foot_a}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 740 330 0 0 {name=l22 lab=center_b}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l23 lab=VPS}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l24 lab=top_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 300 0 0 {name=M7 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 270 0 0 {name=l25 lab=drop_b}
+C {devices/lab_pin.sym} 860 270 0 0 {name=l25 lab=center_b}
 C {devices/lab_pin.sym} 860 330 0 0 {name=l26 lab=foot_b}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l27 lab=VN}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l28 lab=foot_b}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 380 930 0 0 {name=l74 lab=out_foot}
 C {devices/lab_pin.sym} 340 900 0 0 {name=l75 lab=VN}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l76 lab=out_foot}
 T {lvt in deep n-well, bulk on source, so its drain-source stays under 2.15 V as out_foot falls} 340 945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 900 0 0 {name=M18 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 900 0 0 {name=M18 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 870 0 0 {name=l77 lab=out_foot}
 C {devices/lab_pin.sym} 500 930 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 460 900 0 0 {name=l79 lab=IN}
@@ -330,12 +330,12 @@ C {devices/lab_pin.sym} 1100 2430 0 0 {name=l228 lab=sense_low}
 C {devices/lab_pin.sym} 1060 2400 0 0 {name=l229 lab=VN}
 C {devices/lab_pin.sym} 1100 2400 0 0 {name=l230 lab=VSS}
 T {cascode at VN, so the VDD clamp below never holds more than VN from its drain} 1060 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=M55 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=M55 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 0 {name=l231 lab=VDDIO}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l232 lab=sense_top}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l233 lab=VN}
-C {devices/lab_pin.sym} 1220 2400 0 0 {name=l234 lab=sense_top}
-T {lvt keeper holds sense_top near VN less a threshold while the replica is off, so the replica stays under 2.2 V; deep n-well with bulk on source, since the body effect left sense_top at 1.41 V at fs, 70 C, 3.6 V; 8 um long, so the lvt sense cascode's leakage it feeds stays near 0.07 uA a shifter} 1180 2445 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=l234 lab=VSS}
+T {lvt keeper holds sense_top above VN less a threshold while the replica is off, so the replica stays under 2.1 V} 1180 2445 0 0 0.15 0.15 {}
 T {stronger than M1, because it also charges M15 and the b cascodes on a rising edge} 580 345 0 0 0.15 0.15 {}
 T {2 um feet: enough for the drawn latch loads; wider ones pull the centers under ground on an edge} 460 375 0 0 0.15 0.15 {}
 T {48 um, so PG is released within the sense wait without loading top_b past the rise delay} 100 985 0 0 0.15 0.15 {}
@@ -369,26 +369,3 @@ C {devices/lab_pin.sym} 1340 2430 0 0 {name=l250 lab=VSS}
 C {devices/lab_pin.sym} 1300 2400 0 0 {name=l251 lab=INB}
 C {devices/lab_pin.sym} 1340 2400 0 0 {name=l252 lab=VSS}
 T {weak pull-down, so sense rests low while VP and VN are still rising at power-up and OFF cannot snap all three flags at once; short, because its channel charge pulls the sense chain under ground when INB falls} 1300 2445 0 0 0.15 0.15 {}
-T {diodes under the latch cascodes: the low center sits a threshold above ground, so at VDDIO 3.6 V and fast, hot pmos the cascode no longer carries the whole top node; deep n-well, bulk on source} 100 2610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 2700 0 0 {name=M57 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 140 2670 0 0 {name=l260 lab=center_a}
-C {devices/lab_pin.sym} 140 2730 0 0 {name=l261 lab=drop_a}
-C {devices/lab_pin.sym} 100 2700 0 0 {name=l262 lab=center_a}
-C {devices/lab_pin.sym} 140 2700 0 0 {name=l263 lab=drop_a}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2700 0 0 {name=M58 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 2670 0 0 {name=l264 lab=center_b}
-C {devices/lab_pin.sym} 380 2730 0 0 {name=l265 lab=drop_b}
-C {devices/lab_pin.sym} 340 2700 0 0 {name=l266 lab=center_b}
-C {devices/lab_pin.sym} 380 2700 0 0 {name=l267 lab=drop_b}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2700 0 0 {name=M59 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2670 0 0 {name=l270 lab=sense_mid}
-C {devices/lab_pin.sym} 620 2730 0 0 {name=l271 lab=sense_mid}
-C {devices/lab_pin.sym} 580 2700 0 0 {name=l272 lab=sense_low}
-C {devices/lab_pin.sym} 620 2700 0 0 {name=l273 lab=sense_mid}
-T {gate capacitor, about 25 fF: sense_mid follows the sink's first step down, so XM54 stays under 2.2 V at VDDIO 3.6 V; own n-well on sense_mid} 580 2745 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2700 0 0 {name=M60 L=2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 2670 0 0 {name=l274 lab=VSS}
-C {devices/lab_pin.sym} 860 2730 0 0 {name=l275 lab=VSS}
-C {devices/lab_pin.sym} 820 2700 0 0 {name=l276 lab=out_foot}
-C {devices/lab_pin.sym} 860 2700 0 0 {name=l277 lab=VSS}
-T {gate capacitor, about 100 fF: holds out_foot under 2.15 V when out_center's rise couples into it through the wide cascode's drain-source capacitance; XM18 widened to discharge it as fast} 820 2745 0 0 0.15 0.15 {}

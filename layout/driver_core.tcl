@@ -570,24 +570,20 @@ set shifter_devices {
     {XM5 pfet_01v8 2.4 0.15 1 top_b top_a VDDIO VDDIO}
     {XM4 nfet_01v8 2 0.15 1 foot_a IN VSS VSS}
     {XM8 nfet_01v8 2 0.15 1 foot_b INB VSS VSS}
-    {XM18 nfet_01v8 6 0.15 1 out_foot IN VSS VSS}
-    {XM60 nfet_01v8 6 2 1 VSS out_foot VSS VSS}
+    {XM18 nfet_01v8 4 0.15 1 out_foot IN VSS VSS}
     {XM20 nfet_01v8 0.42 0.15 1 vdd_missing VDD VSS VSS}
     {XM21 nfet_01v8 0.42 0.15 1 foot_b vdd_missing VSS VSS}
     {XM44 nfet_01v8 3 2 1 VSS foot_a VSS VSS}
     {XM45 nfet_01v8 3 2 1 VSS foot_b VSS VSS}
     {XM10 nfet_01v8 0.42 1 1 VDDIO VN top_b top_b}
     {XM9 nfet_01v8 0.42 1 1 VDDIO VN top_a top_a}
-    {XM3 nfet_01v8_lvt 20 0.15 4 drop_a VN foot_a foot_a}
-    {XM57 nfet_01v8_lvt 20 0.15 4 center_a center_a drop_a drop_a}
-    {XM7 nfet_01v8_lvt 20 0.15 4 drop_b VN foot_b foot_b}
-    {XM58 nfet_01v8_lvt 20 0.15 4 center_b center_b drop_b drop_b}
+    {XM3 nfet_01v8_lvt 20 0.15 4 center_a VN foot_a foot_a}
+    {XM7 nfet_01v8_lvt 20 0.15 4 center_b VN foot_b foot_b}
     {XM17 nfet_01v8_lvt 200 0.15 40 out_center VN out_foot out_foot}
     {XM11 nfet_01v8 0.42 8 1 VDDIO VN OUT OUT}
     {XM46 pfet_01v8_lvt 8 0.6 1 sense_top OUT VDDIO VDDIO}
     {XM47 pfet_01v8_lvt 12 0.35 1 sense_mid VP sense_top sense_top}
-    {XM59 pfet_01v8 3 1 1 sense_mid sense_low sense_mid sense_mid}
-    {XM55 nfet_01v8_lvt 0.42 8 1 VDDIO VN sense_top sense_top}
+    {XM55 nfet_01v8_lvt 0.42 1 1 VDDIO VN sense_top VSS}
     {XM54 nfet_01v8_lvt 8 0.15 1 sense_mid VN sense_low VSS}
     {XM48 nfet_01v8_lvt 8 0.15 1 sense_low VDD sense VSS}
     {XM49 nfet_01v8 3 0.5 1 sense VP sense_foot VSS}
@@ -695,7 +691,7 @@ foreach net {PI0 PI1 PI2 PIB0 PIB1 PIB2 OFF0 OFF1 OFF2} {
 
 # each shifter's latch and cascode nodes lie between quiet buses, since a few fF between
 # top_a and top_b or between center_a and center_b slows the latch
-foreach net {sense_foot sense - sense_low - sense_mid - sense_top - vdd_missing - out_foot VPS out_center - foot_a VP foot_b - drop_a - drop_b - center_a VN center_b VSS top_a VDDIO top_b} {
+foreach net {sense_foot sense - sense_low - sense_mid - sense_top - vdd_missing - out_foot VPS out_center - foot_a VP foot_b - center_a VN center_b VSS top_a VDDIO top_b} {
     if {$net in {VDDIO VN VP VPS VSS}} {
         bus $net $y [um 0.4]
     } elseif {$net ne "-"} {

@@ -87,6 +87,15 @@ def rows():
     return found
 
 
+def provenance(out):
+    """Where the runs are, and the commit whose circuit they simulate."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    if not commit:
+        raise RuntimeError("no git commit to name the circuit by")
+    return f"Runs in {out}, on the circuit of commit {commit}."
+
+
 def figures_of(folder):
     """Every 'name = number' line that the deck and its post script printed."""
     found = {}
@@ -157,7 +166,7 @@ def shown(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def record(results, path):
+def record(results, path, out):
     judged = rows()
     lines = [
         "Crossings",
@@ -168,6 +177,7 @@ def record(results, path):
         "Each case runs the driver bench and the shortest bench of each block at one crossing of the",
         "specification's ranges that the five corners do not reach. The verdict applies each row of the",
         "configuration whose bench printed the figure, stretch rows included.",
+        provenance(out),
         "",
     ]
     misses = []
@@ -221,7 +231,7 @@ def main(argv=None):
     jobs = [(case, bench) for case in CASES for bench in arguments.benches]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results = list(pool.map(lambda job: run(job[0], job[1], out, arguments.keep), jobs))
-    misses = record(results, ROOT / arguments.record)
+    misses = record(results, ROOT / arguments.record, out)
     for case, bench, row, text in misses:
         print(f"{case} {bench}: {row} {text}")
     failed = [result for result in results if result.error]

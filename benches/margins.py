@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from crossings import figures_of  # noqa: E402
+from crossings import figures_of, provenance  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/margins.toml"
@@ -51,7 +51,7 @@ def run(bench, case, out):
     return bench, case, {name: found[name][0] for name in BENCHES[bench][1]}, ""
 
 
-def record(results, path, limit):
+def record(results, path, limit, out):
     lines = [
         "Break-before-make margins",
         "=========================",
@@ -63,6 +63,7 @@ def record(results, path, limit):
         f"The design aims at {limit} ns or more on both edges. core_slew runs the schematic and also",
         "gives the charge that both stacks conduct together on an edge and the peak rate of rise of the",
         "VSS and VDDIO currents over 100 ps; layout_core_slew runs the extracted core.",
+        provenance(out),
         "",
     ]
     below = []
@@ -111,7 +112,7 @@ def main(argv=None):
     out = ROOT / arguments.out
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results = list(pool.map(lambda job: run(job[0], job[1], out), jobs))
-    below, failed = record(results, ROOT / arguments.record, arguments.aim)
+    below, failed = record(results, ROOT / arguments.record, arguments.aim, out)
     for bench, case, edge, value in below:
         print(f"{bench} {' '.join(map(str, case))}: {edge} {value:.3f} ns")
     print(f"{len(jobs) - len(failed)} runs completed, {len(failed)} failed; {len(below)} margins below {arguments.aim} ns")

@@ -231,3 +231,16 @@ pulled the sense chain 0.1 V under ground when INB fell. The cascode is now 12 u
 driver bench 6.70 ns at ss (doc/failures/core_sense_edges.md). A bootstrap capacitor across the
 cascode, tried first, dragged sense_top down on the other edge, and the wide keeper that held it
 raised the idle current to 21 uA.
+
+The crossings of that revision at VDDIO 3.41 V and above found two groups of cases. With fast
+PMOS (fs, and ff or tt at 70 C) a latch side pulled low leaves its cascode carrying the whole top
+node (2.32 V), the sink's first step leaves the sense cascode XM54 behind (2.25 V), the drawn
+output cascode's drain-source capacitance lifts out_foot (2.28 V, extracted only), and the output
+switch of an off unit sees 2.25 to 2.31 V on the driver bench. Parts that mend the shifter's three
+cases were drawn and then taken out, because their wiring added 0.37 ns to the fall delay and took
+it past 7 ns at three crossings (doc/failures/shifter_io_high_fast_pmos.md). With slow PMOS at
+0 C the clamps' gate bias VPS sits 2.34 to 2.40 V below VDDIO and the output cascode carries
+2.31 to 2.35 V at the first rise after a settled low pad. Two more attempts are recorded
+(doc/failures/stress_io_high_clamp_bias.md, doc/failures/stress_io_high_cascode_well.md); both
+need a part that the driver does not have, a voltage reference for VPS or a well drive for the
+output cascodes. The row stress_settled_io_high and the crossings' stress misses stay open.

@@ -103,9 +103,10 @@ make test
 | `make sim` | calibrates the whole driver on transistors with the controller under d_cosim, sends 127 bits of PRBS7 at 50 Mb/s into the pad and prints slew, delay, the chosen codes, both classes, overlap charge and supply current rise per edge, and the worst device stress |
 | `make test` | the measurement tests with pytest, then `signoff run` on each configuration in `signoff/` |
 | `make core-lvs` | draws the driver core with layout/driver_core.tcl, runs Magic's DRC, extracts capacitance, matches with netgen, merges the fingers, and reruns the driver bench on the extracted core at CORNER, VDD, VDDIO and TEMP |
-| `make crossings` | the driver bench and each block's shortest bench at the crossings of the ranges that the corners miss; writes doc/crossings.rst |
+| `make crossings` | the driver bench and each block's shortest bench at the crossings of the ranges that the corners miss; the driver bench and core_stress run the extracted core; writes doc/crossings.rst |
+| `make margins` | the break-before-make margins of both edges at code 7 at every combination of process, VDD, VDDIO and temperature at the ends of their ranges, on the schematic (core_slew, with overlap charge and supply current rise) and on the extracted core (layout_core_slew); writes doc/margins.rst |
 | `make logic` | the controller's self-checking testbench and its reset test in Icarus; prints a line for each failed check, then `failures = N` and `reset_unknowns = N` |
-| `make mc N=200` | fits the model at the five corners with the model bench, then runs it over N seeded samples of process, VDD, VDDIO and temperature with the controller's codes and at code 4; prints the slew ranges and spread_ratio and plots doc/mc.png |
+| `make mc N=200` | fits the model at the five corners with the model bench (`make mc-fits`, which `make signoff` also needs), then runs it over N seeded samples of process, VDD, VDDIO and temperature with the controller's codes and at code 4; prints the slew ranges and spread_ratio and plots doc/mc.png. The signoff bench mc runs the same 200 samples of seed 1 on those fits and refuses fits made on another netlist |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, with its routing, antenna and DRC violations and its slack at the slow and fast corners |
 | `make model` | compiles the Verilog-A driver model, model/driver.va, with OpenVAF into build/model/driver.osdi, which every ngspice run of signoff loads |
 | `make model-bench` | the model bench at CORNER: block runs of the extracted core, the fit, and both edges of core and model at the code that calibration chooses |

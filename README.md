@@ -29,7 +29,7 @@ Steps 1, 2, 4 and 6).
 
 ## Results
 
-The figures of record are in doc/datasheet.md, which `make datasheet` writes from the whole signoff run of commit 571af95 on a clean clone (SIGNOFF OPEN for jarrah, with only stress_settled_io_high open, and SIGNOFF PASS for driver_core). The driver, power-up, idle, power and core benches simulate the extracted driver core with the other blocks as schematics.
+The figures of record are in doc/datasheet.md, which `make datasheet` writes from the whole signoff run of commit cd7c3cc on a clean clone (SIGNOFF OPEN for jarrah, with only stress_settled_io_high open, and SIGNOFF PASS for driver_core). The driver, power-up, idle, power and core benches simulate the extracted driver core with the other blocks as schematics.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures of record are in doc/datasheet.md, which `make datasheet` writes fro
 | input-to-pad delay (ns) | at most 7 | 5.97 | 6.69 | 5.24 | 5.71 | 6.14 |
 | codes (NCODE, PCODE) | | 4, 5 | 6, 7 | 3, 4 | 4, 6 | 5, 5 |
 
-In the same run the largest terminal voltage is 2.185 V on the driver bench, 2.196 V at power-up and 2.198 V on core_stress, all at ff, so the stress margins are thin. Idle current at ff, 70 C and top supplies is 5.60 uA (limit 6 uA), average power at tt 9.18 mW (limit 12 mW), and calibration takes 1.41 us. The model's slews are within 2.2% (rise) and 0.4% (fall) of the extracted core at tt. The controller's testbench and reset test report no failure and no unknown output, and the routed controller has no violation, with 0.27 ns setup and 0.20 ns hold slack as its worst. The model Monte Carlo (200 samples) keeps every calibrated edge within 0.5 to 1.2 V/ns, with a spread ratio of 0.76 against the stretch row's 0.5. The crossings in doc/crossings.rst are from an earlier core revision, on the schematic; doc/crossings_sense_revision.md reruns core_stress at 26 crossings and the driver bench at six on the extracted core of this revision, which miss the stress limit only with VDDIO at 3.41 V or above. Open items are in `signoff/pending`.
+In the same run the largest terminal voltage is 2.185 V on the driver bench, 2.196 V at power-up and 2.198 V on core_stress, all at ff, so the stress margins are thin. Idle current at ff, 70 C and top supplies is 5.60 uA (limit 6 uA), average power at tt 9.18 mW (limit 12 mW), and calibration takes 1.41 us. The model's slews are within 2.2% (rise) and 0.4% (fall) of the extracted core at tt. The controller's testbench and reset test report no failure and no unknown output, and the routed controller has no violation, with 0.27 ns setup and 0.20 ns hold slack as its worst. The signoff bench mc runs the model Monte Carlo (200 samples) on the fits of `make mc-fits`, keeps every calibrated edge within 0.5 to 1.2 V/ns and gives a spread ratio of 0.76 against the stretch row's 0.5. doc/crossings.rst runs the driver bench and core_stress on the extracted core, and the detector benches on schematics, at 28 crossings of the ranges: slew, delay (at most 6.99 ns) and bit errors hold at all of them, and the stress limit is missed only with VDDIO at 3.41 V or above. doc/margins.rst gives the break-before-make margins at code 7 at the 40 ends of the ranges. Open items are in `signoff/pending`.
 
 ## Operation
 
@@ -195,7 +195,7 @@ of the bench `flow` in `signoff/jarrah.toml`.
 | `hold_slack = X`, twice | worst hold slack in ns at the slow, then the fast corner, 5% derate |
 
 `make flow` on the routed and extracted controller gave 0 violations, setup slack 0.273 and 2.578 ns
-and hold slack 0.684 and 0.204 ns at the slow and fast corners, and the signoff run of 571af95 the
+and hold slack 0.684 and 0.204 ns at the slow and fast corners, and the signoff run of cd7c3cc the
 same worst figures (0.273 and 0.204 ns). Its constraints, corners and figures are in
 `doc/flow.rst`.
 

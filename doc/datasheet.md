@@ -22,54 +22,54 @@ jarrah-drive is a slew-controlled 3.3 V output driver on SKY130, built only from
 
 ## Rows of the specification
 
-Every row below is judged by signoff. The column From says whether a figure comes from the model, the schematic or the extracted core, and the run that made it (signoff run of 571af95). Rows on the driver, power-up, idle, power and core benches simulate the extracted driver core with the other blocks as schematics. A margin is the distance to the nearest limit in percent of that limit.
+Every row below is judged by signoff. The column From says whether a figure comes from the model, the schematic or the extracted core, and the run that made it (signoff run of cd7c3cc). Rows on the driver, power-up, idle, power and core benches simulate the extracted driver core with the other blocks as schematics. A margin is the distance to the nearest limit in percent of that limit.
 
 | Row | Limit | Worst | Margin | Where | From | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors at the pad after calibration | at most 0 bits | 0 bits | 0 | tt | extracted core, signoff run of 571af95 | met |
-| PRBS7 bit errors at the pad after calibration, every corner | at most 0 bits | 0 bits | 0 | tt | extracted core, signoff run of 571af95 | met |
-| 20 to 80% rise slew into 20 pF after calibration, slowest and fastest edge | 0.5 to 1.2 V/ns | 0.751 V/ns | 37.4% | ss | extracted core, signoff run of 571af95 | met |
-| 20 to 80% fall slew into 20 pF after calibration, slowest and fastest edge | 0.5 to 1.2 V/ns | 0.8195 V/ns | 31.7% | ss | extracted core, signoff run of 571af95 | met |
-| input-to-pad delay, 50% to 50%, worst rising and falling edge | at most 7 ns | 6.694 ns | 4.4% | ss | extracted core, signoff run of 571af95 | met |
-| largest gate-source, gate-drain, gate-bulk or drain-source voltage of any transistor during calibration and PRBS7 | at most 2.2 V | 2.185 V | 0.7% | ff | extracted core, signoff run of 571af95 | met |
-| largest terminal voltage of any transistor through power-up with 10 us ramps in both supply orders, pad at high impedance | at most 2.2 V | 2.196 V | 0.2% | ff vddio_first=1 | extracted core, signoff run of 571af95 | met |
-| analog idle current from VDD and VDDIO together, detectors off, pad held high and held low | at most 6 uA | 5.602 uA | 6.6% | ff temp=70 | extracted core, signoff run of 571af95 | met |
-| reset release to codes latched and detectors off, controller in d_cosim | at most 2 us | 1.41 us | 29.5% | tt | extracted core, signoff run of 571af95 | met |
-| average power from VDD and VDDIO, 25 MHz square wave into 20 pF | at most 12 mW | 9.184 mW | 23.5% | tt | extracted core, signoff run of 571af95 | met |
-| model rise slew against the transistor core, same code | at most 15 % | 2.191 % | 85.4% | tt | model, signoff run of 571af95 | met |
-| model fall slew against the transistor core, same code | at most 15 % | 0.4008 % | 97.3% | tt | model, signoff run of 571af95 | met |
-| VDDIO at which the class changes from low to nominal, under mismatch | 3 to 3.3 V | 3.173 V | 3.8% | tt sample 4 | schematic, signoff run of 571af95 | met |
-| VDDIO at which the class changes from nominal to high, under mismatch | 3.3 to 3.6 V | 3.486 V | 3.2% | tt sample 3 | schematic, signoff run of 571af95 | met |
-| failed checks in the controller's self-checking testbench around the model | at most 0 | 0  | 0 | tt | RTL in Icarus, signoff run of 571af95 | met |
-| controller outputs still unknown after reset | at most 0 | 0  | 0 | tt | RTL in Icarus, signoff run of 571af95 | met |
-| violations of the routed controller | at most 0 | 0  | 0 | tt | routed controller, signoff run of 571af95 | met |
-| worst setup slack of the routed controller, slow and fast corners | at least 0 ns | 0.2732 ns | 0.273 | tt | routed controller, signoff run of 571af95 | met |
-| worst hold slack of the routed controller, slow and fast corners | at least 0 ns | 0.2041 ns | 0.204 | tt | routed controller, signoff run of 571af95 | met |
-| rise slew within 0.6 to 1.0 V/ns at every corner (stretch) | 0.6 to 1 V/ns | 0.6967 V/ns | 16.1% | fs | extracted core, signoff run of 571af95 | met |
-| fall slew within 0.6 to 1.0 V/ns at every corner (stretch) | 0.6 to 1 V/ns | 0.7017 V/ns | 17.0% | tt | extracted core, signoff run of 571af95 | met |
-| model Monte Carlo: slew spread with compensation over the spread without (stretch) | at most 0.5 | 0.7576  | -51.5% | tt | model, make mc on 571af95 | missed, gates nothing |
-| detector string settling to 1 mV from taps at 0 V, which sets the minimum reset low time of 40 ms | at most 40000 us | 3.503e+04 us | 12.4% | sf temp=0 vddio=3.0 | schematic, signoff run of 571af95 | met |
-| VDDIO class after the first strobe and VDD class after the second, read by the comparators against the classes of the corner's supplies, in the driver bench | at most 0 | 0  | 0 | tt | extracted core, signoff run of 571af95 | met |
-| largest terminal voltage in the driver core, code 2, on edges that follow a pad held 20 us low and 20 us high, with five pull-down units off | at most 2.2 V | 2.198 V | 0.1% | ff | extracted core, signoff run of 571af95 | met |
-| change of the idle current between two windows 12 us apart after the taps have settled, pad high and pad low | at most 2 % | 0.136 % | 93.2% | ff temp=70 | extracted core, signoff run of 571af95 | met |
-| largest settled gate-source voltage of the pull-up switches, level shifter PG low, under mismatch | at most 2.2 V | 2.03 V | 7.7% | ff sample 3 | extracted core, signoff run of 571af95 | met |
-| largest terminal voltage in the driver core on core_stress, VDDIO 3.6 V | at most 2.2 V | 2.34 V | -6.4% | ss vddio=3.6 | extracted core, signoff run of 571af95 | open, listed in signoff/pending |
-| VDD at which the VDD class changes from low to nominal, under mismatch | 1.62 to 1.8 V | 1.751 V | 2.7% | tt sample 10 | schematic, signoff run of 571af95 | met |
-| VDD at which the VDD class changes from nominal to high, under mismatch | 1.8 to 1.98 V | 1.845 V | 2.5% | tt sample 13 | schematic, signoff run of 571af95 | met |
-| input offset of the comparator on the low boundary, sigma under mismatch | at most 10 mV | 4.805 mV | 52.0% | ss, sigma of 16 samples | schematic, signoff run of 571af95 | met |
-| input offset of the comparator on the high boundary, sigma under mismatch | at most 10 mV | 5.687 mV | 43.1% | ss, sigma of 16 samples | schematic, signoff run of 571af95 | met |
-| ring_n cycles in the 1 us window, at both VDD ends and both temperature ends | 60 to 200 | 176.2  | 11.9% | ff temp=0 vdd=1.98 | schematic, signoff run of 571af95 | met |
-| ring_p cycles in the 1 us window, at both VDD ends and both temperature ends | 60 to 200 | 180.7  | 9.6% | ff temp=0 vdd=1.98 | schematic, signoff run of 571af95 | met |
-| largest terminal voltage in both rings, running, stopping and stopped | at most 2.2 V | 2.098 V | 4.6% | ff | schematic, signoff run of 571af95 | met |
-| largest terminal voltage in the comparators, their input switches and the VDD divider through both compares | at most 2.2 V | 2.125 V | 3.4% | ff | schematic, signoff run of 571af95 | met |
-| largest terminal voltage in the detector string and comparators through both enable edges | at most 2.2 V | 2.153 V | 2.1% | ff | schematic, signoff run of 571af95 | met |
+| PRBS7 bit errors at the pad after calibration | at most 0 bits | 0 bits | 0 | tt | extracted core, signoff run of cd7c3cc | met |
+| PRBS7 bit errors at the pad after calibration, every corner | at most 0 bits | 0 bits | 0 | tt | extracted core, signoff run of cd7c3cc | met |
+| 20 to 80% rise slew into 20 pF after calibration, slowest and fastest edge | 0.5 to 1.2 V/ns | 0.751 V/ns | 37.4% | ss | extracted core, signoff run of cd7c3cc | met |
+| 20 to 80% fall slew into 20 pF after calibration, slowest and fastest edge | 0.5 to 1.2 V/ns | 0.8195 V/ns | 31.7% | ss | extracted core, signoff run of cd7c3cc | met |
+| input-to-pad delay, 50% to 50%, worst rising and falling edge | at most 7 ns | 6.694 ns | 4.4% | ss | extracted core, signoff run of cd7c3cc | met |
+| largest gate-source, gate-drain, gate-bulk or drain-source voltage of any transistor during calibration and PRBS7 | at most 2.2 V | 2.185 V | 0.7% | ff | extracted core, signoff run of cd7c3cc | met |
+| largest terminal voltage of any transistor through power-up with 10 us ramps in both supply orders, pad at high impedance | at most 2.2 V | 2.196 V | 0.2% | ff vddio_first=1 | extracted core, signoff run of cd7c3cc | met |
+| analog idle current from VDD and VDDIO together, detectors off, pad held high and held low | at most 6 uA | 5.602 uA | 6.6% | ff temp=70 | extracted core, signoff run of cd7c3cc | met |
+| reset release to codes latched and detectors off, controller in d_cosim | at most 2 us | 1.41 us | 29.5% | tt | extracted core, signoff run of cd7c3cc | met |
+| average power from VDD and VDDIO, 25 MHz square wave into 20 pF | at most 12 mW | 9.184 mW | 23.5% | tt | extracted core, signoff run of cd7c3cc | met |
+| model rise slew against the transistor core, same code | at most 15 % | 2.191 % | 85.4% | tt | model, signoff run of cd7c3cc | met |
+| model fall slew against the transistor core, same code | at most 15 % | 0.4008 % | 97.3% | tt | model, signoff run of cd7c3cc | met |
+| VDDIO at which the class changes from low to nominal, under mismatch | 3 to 3.3 V | 3.173 V | 3.8% | tt sample 4 | schematic, signoff run of cd7c3cc | met |
+| VDDIO at which the class changes from nominal to high, under mismatch | 3.3 to 3.6 V | 3.486 V | 3.2% | tt sample 3 | schematic, signoff run of cd7c3cc | met |
+| failed checks in the controller's self-checking testbench around the model | at most 0 | 0  | 0 | tt | RTL in Icarus, signoff run of cd7c3cc | met |
+| controller outputs still unknown after reset | at most 0 | 0  | 0 | tt | RTL in Icarus, signoff run of cd7c3cc | met |
+| violations of the routed controller | at most 0 | 0  | 0 | tt | routed controller, signoff run of cd7c3cc | met |
+| worst setup slack of the routed controller, slow and fast corners | at least 0 ns | 0.2732 ns | 0.273 | tt | routed controller, signoff run of cd7c3cc | met |
+| worst hold slack of the routed controller, slow and fast corners | at least 0 ns | 0.2041 ns | 0.204 | tt | routed controller, signoff run of cd7c3cc | met |
+| rise slew within 0.6 to 1.0 V/ns at every corner (stretch) | 0.6 to 1 V/ns | 0.6967 V/ns | 16.1% | fs | extracted core, signoff run of cd7c3cc | met |
+| fall slew within 0.6 to 1.0 V/ns at every corner (stretch) | 0.6 to 1 V/ns | 0.7017 V/ns | 17.0% | tt | extracted core, signoff run of cd7c3cc | met |
+| model Monte Carlo: slew spread with compensation over the spread without (stretch) | at most 0.5 | 0.7576  | -51.5% | tt | model, signoff run of cd7c3cc | missed, gates nothing |
+| detector string settling to 1 mV from taps at 0 V, which sets the minimum reset low time of 40 ms | at most 40000 us | 3.503e+04 us | 12.4% | sf temp=0 vddio=3.0 | schematic, signoff run of cd7c3cc | met |
+| VDDIO class after the first strobe and VDD class after the second, read by the comparators against the classes of the corner's supplies, in the driver bench | at most 0 | 0  | 0 | tt | extracted core, signoff run of cd7c3cc | met |
+| largest terminal voltage in the driver core, code 2, on edges that follow a pad held 20 us low and 20 us high, with five pull-down units off | at most 2.2 V | 2.198 V | 0.1% | ff | extracted core, signoff run of cd7c3cc | met |
+| change of the idle current between two windows 12 us apart after the taps have settled, pad high and pad low | at most 2 % | 0.136 % | 93.2% | ff temp=70 | extracted core, signoff run of cd7c3cc | met |
+| largest settled gate-source voltage of the pull-up switches, level shifter PG low, under mismatch | at most 2.2 V | 2.03 V | 7.7% | ff sample 3 | extracted core, signoff run of cd7c3cc | met |
+| largest terminal voltage in the driver core on core_stress, VDDIO 3.6 V | at most 2.2 V | 2.34 V | -6.4% | ss vddio=3.6 | extracted core, signoff run of cd7c3cc | open, listed in signoff/pending |
+| VDD at which the VDD class changes from low to nominal, under mismatch | 1.62 to 1.8 V | 1.751 V | 2.7% | tt sample 10 | schematic, signoff run of cd7c3cc | met |
+| VDD at which the VDD class changes from nominal to high, under mismatch | 1.8 to 1.98 V | 1.845 V | 2.5% | tt sample 13 | schematic, signoff run of cd7c3cc | met |
+| input offset of the comparator on the low boundary, sigma under mismatch | at most 10 mV | 4.805 mV | 52.0% | ss, sigma of 16 samples | schematic, signoff run of cd7c3cc | met |
+| input offset of the comparator on the high boundary, sigma under mismatch | at most 10 mV | 5.687 mV | 43.1% | ss, sigma of 16 samples | schematic, signoff run of cd7c3cc | met |
+| ring_n cycles in the 1 us window, at both VDD ends and both temperature ends | 60 to 200 | 176.2  | 11.9% | ff temp=0 vdd=1.98 | schematic, signoff run of cd7c3cc | met |
+| ring_p cycles in the 1 us window, at both VDD ends and both temperature ends | 60 to 200 | 180.7  | 9.6% | ff temp=0 vdd=1.98 | schematic, signoff run of cd7c3cc | met |
+| largest terminal voltage in both rings, running, stopping and stopped | at most 2.2 V | 2.098 V | 4.6% | ff | schematic, signoff run of cd7c3cc | met |
+| largest terminal voltage in the comparators, their input switches and the VDD divider through both compares | at most 2.2 V | 2.125 V | 3.4% | ff | schematic, signoff run of cd7c3cc | met |
+| largest terminal voltage in the detector string and comparators through both enable edges | at most 2.2 V | 2.153 V | 2.1% | ff | schematic, signoff run of cd7c3cc | met |
 
 ### Drawn core alone
 
 | Row | Limit | Worst | Margin | Where | From | Status |
 |---|---|---|---|---|---|---|
-| 20 to 80% rise slew into 20 pF at the corner's calibrated codes, extracted core | 0.5 to 1.2 V/ns | 0.7466 V/ns | 37.8% | ss | extracted core, signoff run of 571af95 | met |
-| 20 to 80% fall slew into 20 pF at the corner's calibrated codes, extracted core | 0.5 to 1.2 V/ns | 0.8171 V/ns | 31.9% | ss | extracted core, signoff run of 571af95 | met |
+| 20 to 80% rise slew into 20 pF at the corner's calibrated codes, extracted core | 0.5 to 1.2 V/ns | 0.7466 V/ns | 37.8% | ss | extracted core, signoff run of cd7c3cc | met |
+| 20 to 80% fall slew into 20 pF at the corner's calibrated codes, extracted core | 0.5 to 1.2 V/ns | 0.8171 V/ns | 31.9% | ss | extracted core, signoff run of cd7c3cc | met |
 
 ## Slew at the corners
 
@@ -106,15 +106,14 @@ The crossings of the specification's ranges beyond the five corners are recorded
 
 What is not met or not built stands in signoff/pending, a row each, with its figure and reason:
 
-- `jarrah:spec:stress_settled_io_high`: 2.340 V at ss, VDDIO 3.6 V (core_stress, extracted core, run /tmp/ver2): gate-drain of the output clamp XM16 at ss and sf (2.340 and 2.333 V), because the level shifter's VPS drop rises with VDDIO (its string load runs near threshold); at fs the output foot XM18 reaches 2.238 V gate-source. Four attempts on the VPS string (shorter diodes, a floor follower from VN, clamps biased from VP, a cascoded load) each dropped code 7 under 0.6 V/ns at the slow corners or moved the stress elsewhere (doc/failures/core_pullup_range.md); the string needs a load current that does not follow VDDIO
-- `mc_bench`: the signoff bench mc is not built, so the stretch row mc_spread_ratio is not measured in signoff: make mc N=200 fits the model at the five corners with the model bench and runs the Monte Carlo (spread ratio 0.76 over 200 samples of seed 1, model, on this revision), but a command bench gets only its own corner's models, so a bench in signoff has no fits of the other four processes to draw from
-- `break_before_make`: the pull-down now waits for each shifter's release sense; the falling-edge gate margin at code 7 is -0.002 ns at sf, 1.98 V, 3.0 V, 0 C and 0.095 ns or more at the other 39 crossings (schematic; runs /tmp/probe/ext_w5_*, a copy of layout_core_slew with the margin measurement of core_slew, kept outside the project), and 0.6 to 1.2 ns on the extracted core at tt, ss and ff; the schematic lacks the sense node's wiring, which delays the sense in the drawn core; the margin sweep was not rerun after the sense cascode (12 um) and sink (3 um) were resized, and the driver bench's overlap charge stays under 0.007 pC an edge at the five corners (extracted, run /tmp/ver2)
-- `ground_bounce`: VSS current rises at 64 to 83 mA/ns and VDDIO at 20 to 37 mA/ns over 100 ps on the extracted core (driver bench at the five corners, run /tmp/ver2), against the kit GPIO's 20 mA/ns on the same load; the NG pull-ups were widened for the drawn NG lines to meet the delay row
+- `jarrah:spec:stress_settled_io_high`: 2.340 V at ss, VDDIO 3.6 V (core_stress, extracted core, whole signoff run of commit e6915c8, whose level shifter changes were taken out again): gate-drain of the output clamp XM16 and the latch cascodes at ss and sf, because the level shifter's VPS drop rises with VDDIO (2.37 V at sf, 0 C, 3.6 V); the output cascode XM8 reaches 2.31 to 2.35 V at the first rise after a settled low pad (schematic). Recorded attempts: the four VPS string changes of doc/failures/core_pullup_range.md, a clamp bias of two diodes over a resistive load (doc/failures/stress_io_high_clamp_bias.md, rise delay +0.6 ns at 3.0 V), and eight output-cascode well and sizing changes (doc/failures/stress_io_high_cascode_well.md, idle or slew lost); a fix needs a voltage reference for VPS or a drive for the cascode wells
+- `break_before_make`: the falling-edge gate margin at code 7 (make margins, doc/margins.rst, runs /tmp/s10/xmain/build/margins) is -0.57 to +0.19 ns on the schematic, negative at 29 of 40 corners, with at most 0.26 pC of overlap charge an edge (fs, 70 C), and -0.125 to +0.90 ns on the extracted core, negative at sf and fs with VDD 1.98 V and VDDIO 3.0 V; the rising-edge margin is 0.37 ns or more on the schematic and 0.66 ns or more extracted; the release sense trips on the replica's lvt threshold, which at fast PMOS lies under the 0.35 V of drive that the margin is taken at
+- `ground_bounce`: VSS current rises at 64 to 83 mA/ns and VDDIO at 20 to 37 mA/ns over 100 ps on the extracted core at the calibrated codes (driver bench at the five corners, run /tmp/ver2), and at 146 to 446 mA/ns on VSS at code 7 (core_slew, schematic, doc/margins.rst), against the kit GPIO's 20 mA/ns on the same load; the NG pull-ups were widened for the drawn NG lines to meet the delay row
 - `reset_low_time`: each comparator input still carries 2 pF in all, which sets the 40 ms minimum reset low time (DR21); the isolation switches hold the kick on a tap to 0.7 to 1.5 mV (det_class, schematic), so the port capacitors could shrink against the 5 mV kick budget
 - `slew_window`: the code table keeps 20 of 840 modelled edge cases outside 0.6 to 1.0 V/ns (0.59 to 1.02 V/ns; benches/code_table.py), all inside 0.5 to 1.2 V/ns: the unit pull-up current rises with temperature while both ring counts fall, and the nominal VDDIO class spans a quarter of the unit current
 - `detector_aim`: det_stress gives 2.153 V at ff and 2.162 V at ff, 1.62 V, 70 C (schematic), under 2.2 V but over the 2.15 V aim (doc/failures/det_shifter_foot_rest.md)
-- `crossings_stress`: the crossings record (doc/crossings.rst, schematic) shows terminal voltages over 2.2 V at VDDIO 3.6 V and 3.41 to 3.49 V with slow or skewed silicon: driver bench 2.21 to 2.49 V, det_stress 2.21 to 2.27 V, det_class 2.20 to 2.21 V at sf, 3.6 V, 0 C; only core_stress has a row for them yet (stress_settled_io_high); the record predates the release sense and the resized shifter latch, so it stands for the previous core revision
-- `crossings_incomplete`: 54 of 140 crossing runs did not complete in the last make crossings (every det_ring case, and the driver bench at the fast class-boundary and passive cases); they are listed in doc/crossings.rst
+- `crossings_stress`: at the crossings with VDDIO 3.41 V or above the extracted core misses the 2.2 V stress limit (doc/crossings_sense_revision.md, runs /tmp/xc of commit 189b966): core_stress 2.22 to 2.41 V at 11 of 26 crossings (XM16 of a level shifter with slow PMOS, its output foot XM18, latch cascodes XM2 and XM6 and sense cascode XM54 at fs and at ff, 70 C), driver bench 2.26 to 2.31 V at three of six; only core_stress at VDDIO 3.6 V has a row (stress_settled_io_high); every crossing at VDDIO 3.0 to 3.18 V holds, and slew, delay and bit errors hold at all six driver crossings; det_ring, det_stress and det_class were not rerun since doc/crossings.rst
+- `crossings_incomplete`: 54 of 140 crossing runs did not complete in the last make crossings (every det_ring case, and the driver bench at the fast class-boundary and passive cases); they are listed in doc/crossings.rst; the passive crossings were not rerun for this revision either
 
 ## Layout
 

@@ -232,9 +232,10 @@ driver bench 6.70 ns at ss (doc/failures/core_sense_edges.md). A bootstrap capac
 cascode, tried first, dragged sense_top down on the other edge, and the wide keeper that held it
 raised the idle current to 21 uA.
 
-The crossings of that revision at VDDIO 3.41 V and above found two groups of cases. With fast
+The crossings of that revision at VDDIO 3.41 V and above (doc/crossings.rst, driver bench and
+core_stress on the extracted core, runs of commit 780a3c0) found two groups of cases. With fast
 PMOS (fs, and ff or tt at 70 C) a latch side pulled low leaves its cascode carrying the whole top
-node (2.32 V), the sink's first step leaves the sense cascode XM54 behind (2.25 V), the drawn
+node (2.32 V on the schematic), the sink's first step leaves the sense cascode XM54 behind (2.25 V on the schematic), the drawn
 output cascode's drain-source capacitance lifts out_foot (2.28 V, extracted only), and the output
 switch of an off unit sees 2.25 to 2.31 V on the driver bench. Parts that mend the shifter's three
 cases were drawn and then taken out, because their wiring added 0.37 ns to the fall delay and took

@@ -39,7 +39,7 @@ The figures of record are in doc/datasheet.md, which `make datasheet` writes fro
 | input-to-pad delay (ns) | at most 7 | 5.97 | 6.69 | 5.24 | 5.71 | 6.14 |
 | codes (NCODE, PCODE) | | 4, 5 | 6, 7 | 3, 4 | 4, 6 | 5, 5 |
 
-In the same run the largest terminal voltage is 2.185 V on the driver bench, 2.196 V at power-up and 2.198 V on core_stress, all at ff, so the stress margins are thin. Idle current at ff, 70 C and top supplies is 5.60 uA (limit 6 uA), average power at tt 9.18 mW (limit 12 mW), and calibration takes 1.41 us. The model's slews are within 2.2% (rise) and 0.4% (fall) of the extracted core at tt. The controller's testbench and reset test report no failure and no unknown output, and the routed controller has no violation, with 0.27 ns setup and 0.20 ns hold slack as its worst. The signoff bench mc runs the model Monte Carlo (200 samples) on the fits of `make mc-fits`, keeps every calibrated edge within 0.5 to 1.2 V/ns and gives a spread ratio of 0.76 against the stretch row's 0.5. doc/crossings.rst runs the driver bench and core_stress on the extracted core, and the detector benches on schematics, at 28 crossings of the ranges: slew, delay (at most 6.99 ns) and bit errors hold at all of them, and the stress limit is missed only with VDDIO at 3.41 V or above. doc/margins.rst gives the break-before-make margins at code 7 at the 40 ends of the ranges. Open items are in `signoff/pending`.
+In the same run the largest terminal voltage is 2.185 V on the driver bench, 2.196 V at power-up and 2.198 V on core_stress, all at ff, so the stress margins are thin. Idle current at ff, 70 C and top supplies is 5.60 uA (limit 6 uA), average power at tt 9.18 mW (limit 12 mW), and calibration takes 1.41 us. The model's slews are within 2.2% (rise) and 0.4% (fall) of the extracted core at tt. The controller's testbench and reset test report no failure and no unknown output, and the routed controller has no violation, with 0.27 ns setup and 0.20 ns hold slack as its worst. The signoff bench mc runs the model Monte Carlo (200 samples) on the fits of `make mc-fits`, keeps every calibrated edge within 0.5 to 1.2 V/ns and gives a spread ratio of 0.76 against the stretch row's 0.5. doc/crossings.rst runs the driver bench and core_stress on the extracted core, and the detector benches on schematics, at 28 crossings of the ranges (runs of commit 780a3c0, whose circuit is that of cd7c3cc): slew, delay (at most 6.99 ns) and bit errors hold at all of them, and the stress limit is missed only with VDDIO at 3.41 V or above. doc/margins.rst gives the break-before-make margins at code 7 at the 40 ends of the ranges, on the schematic and the extracted core of the same circuit (runs of commit 20b5b6c). Open items are in `signoff/pending`.
 
 ## Operation
 

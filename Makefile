@@ -73,7 +73,7 @@ pytest:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the configurations run side by side, each into its own log, which is printed whole after all end
-signoff: all build/mc/fits.done
+signoff: all
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -111,7 +111,7 @@ N ?= 200
 mc: build/mc/fits.done
 	PYTHONPATH=. $(PYTHON) -m model.mc build/mc/fits/spec/model -n $(N) --out build/mc --plot doc/mc.png
 
-# the model bench at the five processes, whose fits the Monte Carlo and the signoff bench mc draw from
+# the model bench at the five processes, whose fits the Monte Carlo draws from
 mc-fits: build/mc/fits.done
 
 build/mc/fits.done: $(CELL_NETLISTS) build/layout/driver_core.spice build/model/driver.osdi $(RTL) \

@@ -86,14 +86,17 @@ MIM capacitors split to VDDIO and VSS, part of them inside the drawn core.
 
 ## Running
 
-A fresh machine needs the tools of the image (ngspice, OpenVAF, xschem, Icarus Verilog, Yosys,
-Magic, netgen, OpenROAD, KLayout, the OpenROAD flow scripts under `FLOW_HOME` and the SKY130 PDK
-under `PDK_ROOT`), Python with the packages in `requirements.txt`, and `signoff`, the project's
-sign-off command. Only a run whose last line reads `SIGNOFF PASS` is
-signed off.
+The machine image provides the tools: ngspice, OpenVAF, xschem, Icarus Verilog, Yosys, Magic,
+netgen, OpenROAD and KLayout on the PATH, the OpenROAD flow scripts under `FLOW_HOME` (/opt/orfs/flow),
+the SKY130 PDK under `PDK_ROOT` (/opt/pdk), and `signoff`, the project's sign-off command
+(/opt/signoff, linked from /usr/local/bin). Only a run whose last line reads `SIGNOFF PASS` is
+signed off. The Python packages in `requirements.txt` go into a virtual environment in the
+project, because Debian's python3 refuses pip outside one, and that environment must come first on
+the PATH, since the benches' post scripts call python3. The first `make sim` netlists the cells,
+draws the driver core in Magic and extracts it, which takes about a minute.
 
 ```
-python3 -m pip install -r requirements.txt
+python3 -m venv .venv && .venv/bin/python3 -m pip install -r requirements.txt && export PATH="$PWD/.venv/bin:$PATH"
 make sim CORNER=ss VDD=1.62 VDDIO=3.0 TEMP=0
 make test
 ```
@@ -106,7 +109,7 @@ make test
 | `make crossings` | the driver bench and each block's shortest bench at the crossings of the ranges that the corners miss; the driver bench and core_stress run the extracted core; writes doc/crossings.rst |
 | `make margins` | the break-before-make margins of both edges at code 7 at every combination of process, VDD, VDDIO and temperature at the ends of their ranges, on the schematic (core_slew, with overlap charge and supply current rise) and on the extracted core (layout_core_slew); writes doc/margins.rst |
 | `make logic` | the controller's self-checking testbench and its reset test in Icarus; prints a line for each failed check, then `failures = N` and `reset_unknowns = N` |
-| `make mc N=200` | fits the model at the five corners with the model bench (`make mc-fits`, which `make signoff` also needs), then runs it over N seeded samples of process, VDD, VDDIO and temperature with the controller's codes and at code 4; prints the slew ranges and spread_ratio and plots doc/mc.png. The signoff bench mc runs the same 200 samples of seed 1 on those fits and refuses fits made on another netlist |
+| `make mc N=200` | fits the model at the five corners with the model bench (`make mc-fits`), then runs it over N seeded samples of process, VDD, VDDIO and temperature with the controller's codes and at code 4; prints the slew ranges and spread_ratio and plots doc/mc.png. It is the record of the stretch row mc_spread_ratio, which signoff does not run (signoff/pending) |
 | `make flow` | the controller through the stock OpenROAD flow on sky130hd, with its routing, antenna and DRC violations and its slack at the slow and fast corners |
 | `make model` | compiles the Verilog-A driver model, model/driver.va, with OpenVAF into build/model/driver.osdi, which every ngspice run of signoff loads |
 | `make model-bench` | the model bench at CORNER: block runs of the extracted core, the fit, and both edges of core and model at the code that calibration chooses |

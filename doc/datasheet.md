@@ -107,12 +107,12 @@ The crossings of the specification's ranges beyond the five corners are recorded
 What is not met or not built stands in signoff/pending, a row each, with its figure and reason:
 
 - `jarrah:spec:stress_settled_io_high`: 2.340 V at ss, VDDIO 3.6 V (core_stress, extracted core, whole signoff run of commit e6915c8, whose level shifter changes were taken out again): gate-drain of the output clamp XM16 and the latch cascodes at ss and sf, because the level shifter's VPS drop rises with VDDIO (2.37 V at sf, 0 C, 3.6 V); the output cascode XM8 reaches 2.31 to 2.35 V at the first rise after a settled low pad (schematic). Recorded attempts: the four VPS string changes of doc/failures/core_pullup_range.md, a clamp bias of two diodes over a resistive load (doc/failures/stress_io_high_clamp_bias.md, rise delay +0.6 ns at 3.0 V), and eight output-cascode well and sizing changes (doc/failures/stress_io_high_cascode_well.md, idle or slew lost); a fix needs a voltage reference for VPS or a drive for the cascode wells
-- `break_before_make`: the falling-edge gate margin at code 7 (make margins, doc/margins.rst, runs /tmp/s10/xmain/build/margins) is -0.57 to +0.19 ns on the schematic, negative at 29 of 40 corners, with at most 0.26 pC of overlap charge an edge (fs, 70 C), and -0.125 to +0.90 ns on the extracted core, negative at sf and fs with VDD 1.98 V and VDDIO 3.0 V; the rising-edge margin is 0.37 ns or more on the schematic and 0.66 ns or more extracted; the release sense trips on the replica's lvt threshold, which at fast PMOS lies under the 0.35 V of drive that the margin is taken at
-- `ground_bounce`: VSS current rises at 64 to 83 mA/ns and VDDIO at 20 to 37 mA/ns over 100 ps on the extracted core at the calibrated codes (driver bench at the five corners, run /tmp/ver2), and at 146 to 446 mA/ns on VSS at code 7 (core_slew, schematic, doc/margins.rst), against the kit GPIO's 20 mA/ns on the same load; the NG pull-ups were widened for the drawn NG lines to meet the delay row
+- `break_before_make`: the falling-edge gate margin at code 7 (make margins, doc/margins.rst, runs made before commit 7382189) is -0.57 to +0.19 ns on the schematic, negative at 29 of 40 corners, with at most 0.26 pC of overlap charge an edge (fs, 70 C), and -0.125 to +0.90 ns on the extracted core, negative at sf and fs with VDD 1.98 V and VDDIO 3.0 V; the rising-edge margin is 0.37 ns or more on the schematic and 0.66 ns or more extracted; the release sense trips on the replica's lvt threshold, which at fast PMOS lies under the 0.35 V of drive that the margin is taken at
+- `ground_bounce`: VSS current rises at 64 to 83 mA/ns and VDDIO at 20 to 37 mA/ns over 100 ps on the extracted core at the calibrated codes (driver bench at the five corners, run made before commit 7382189), and at 146 to 446 mA/ns on VSS at code 7 (core_slew, schematic, doc/margins.rst), against the kit GPIO's 20 mA/ns on the same load; the NG pull-ups were widened for the drawn NG lines to meet the delay row
 - `reset_low_time`: each comparator input still carries 2 pF in all, which sets the 40 ms minimum reset low time (DR21); the isolation switches hold the kick on a tap to 0.7 to 1.5 mV (det_class, schematic), so the port capacitors could shrink against the 5 mV kick budget
 - `slew_window`: the code table keeps 20 of 840 modelled edge cases outside 0.6 to 1.0 V/ns (0.59 to 1.02 V/ns; benches/code_table.py), all inside 0.5 to 1.2 V/ns: the unit pull-up current rises with temperature while both ring counts fall, and the nominal VDDIO class spans a quarter of the unit current
 - `detector_aim`: det_stress gives 2.153 V at ff and 2.162 V at ff, 1.62 V, 70 C (schematic), under 2.2 V but over the 2.15 V aim (doc/failures/det_shifter_foot_rest.md)
-- `crossings_stress`: at the crossings with VDDIO 3.41 V or above the extracted core misses the 2.2 V stress limit (doc/crossings_sense_revision.md, runs /tmp/xc of commit 189b966): core_stress 2.22 to 2.41 V at 11 of 26 crossings (XM16 of a level shifter with slow PMOS, its output foot XM18, latch cascodes XM2 and XM6 and sense cascode XM54 at fs and at ff, 70 C), driver bench 2.26 to 2.31 V at three of six; only core_stress at VDDIO 3.6 V has a row (stress_settled_io_high); every crossing at VDDIO 3.0 to 3.18 V holds, and slew, delay and bit errors hold at all six driver crossings; det_ring, det_stress and det_class were not rerun since doc/crossings.rst
+- `crossings_stress`: at the crossings with VDDIO 3.41 V or above the extracted core misses the 2.2 V stress limit (doc/crossings_sense_revision.md, runs of commit 189b966): core_stress 2.22 to 2.41 V at 11 of 26 crossings (XM16 of a level shifter with slow PMOS, its output foot XM18, latch cascodes XM2 and XM6 and sense cascode XM54 at fs and at ff, 70 C), driver bench 2.26 to 2.31 V at three of six; only core_stress at VDDIO 3.6 V has a row (stress_settled_io_high); every crossing at VDDIO 3.0 to 3.18 V holds, and slew, delay and bit errors hold at all six driver crossings; det_ring, det_stress and det_class were not rerun since doc/crossings.rst
 - `crossings_incomplete`: 54 of 140 crossing runs did not complete in the last make crossings (every det_ring case, and the driver bench at the fast class-boundary and passive cases); they are listed in doc/crossings.rst; the passive crossings were not rerun for this revision either
 
 ## Layout

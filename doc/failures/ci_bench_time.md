@@ -21,12 +21,12 @@ Each deck sets a ceiling that the edges never reach, and the solver's error cont
 
 | Bench | Change | Same figures | CPU per run after |
 |---|---|---|---|
-| driver | KLU, 1 ns ceiling | slews within 0.2%, delay equal to 1 ps, stress 2.138 against 2.140 V (tt, runs /tmp/speed/klu and klu_t1n) | 5.6 min at tt |
-| powerup | one clock pulse before the ramps, 20 ns ceiling | stress 1.922 and 2.116 V against 1.922 and 2.117 V (tt, runs /tmp/pu/c1_0 and c1_1) | 7 to 9 s |
-| vclass | sources altered in place, 100 ps ceiling, no operating-point bisection | boundaries within one bisection step (tt, 2 samples, run /tmp/timing/vclass2) | 8 s a sample |
+| driver | KLU, 1 ns ceiling | slews within 0.2%, delay equal to 1 ps, stress 2.138 against 2.140 V (tt, runs made before commit 6f3a3f8) | 5.6 min at tt |
+| powerup | one clock pulse before the ramps, 20 ns ceiling | stress 1.922 and 2.116 V against 1.922 and 2.117 V (tt, runs made before commit 6f3a3f8) | 7 to 9 s |
+| vclass | sources altered in place, 100 ps ceiling, no operating-point bisection | boundaries within one bisection step (tt, 2 samples, run made before commit 6f3a3f8) | 8 s a sample |
 | core_stress | 10 ns ceiling in the hold; the edges keep their 5 ps breakpoints | 2.1972 V at ff either way | about 1 min |
-| layout_core_slew | KLU, 1 ns ceiling | 0.698 and 0.699 V/ns at tt (run /tmp/lcs) | 45 s |
-| det_stress | 100 ps ceiling | 2.15344 against 2.15336 V at ff (runs /tmp/ds100 and /tmp/ds20) | 35 s |
-| idle | KLU, 50 ns ceiling | 4.499 and 5.489 uA either way (ff, 70 C, run /tmp/idle50) | 6.4 min |
+| layout_core_slew | KLU, 1 ns ceiling | 0.698 and 0.699 V/ns at tt (run made before commit 6f3a3f8) | 45 s |
+| det_stress | 100 ps ceiling | 2.15344 against 2.15336 V at ff (runs made before commit 6f3a3f8) | 35 s |
+| idle | KLU, 50 ns ceiling | 4.499 and 5.489 uA either way (ff, 70 C, run made before commit 6f3a3f8) | 6.4 min |
 
 det_ring and det_class keep their 10 ps ceilings, because their stress figure must resolve the rings' 30 ps spikes.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The extracted core missed the 7 ns delay row at every corner (12.1 ns at ss, 9.5 ns at tt and 7.2 ns at ff, driver bench). The causes are given in the note on the wiring delay of the drawn core. Resizing the delay line and the shifter latch for the drawn loads brought the delay under 7 ns, but it exposed a second failure. A fixed VDD-domain delay line cannot cover the pull-up's release. At VDDIO 3.0 V the release takes about 2.45 ns on the extracted core whatever the process, VDD and temperature, while the line's delay changed by 1.5 ns between ss at 1.62 V and fs at 1.98 V, 70 C. With the line sized for 6.0 ns at ss, the falling-edge gate margin at code 7 was -0.78 ns at fs, 1.98 V, 3.0 V, 70 C (extracted, runs /tmp/probe/ext_d1_*).
+The extracted core missed the 7 ns delay row at every corner (12.1 ns at ss, 9.5 ns at tt and 7.2 ns at ff, driver bench). The causes are given in the note on the wiring delay of the drawn core. Resizing the delay line and the shifter latch for the drawn loads brought the delay under 7 ns, but it exposed a second failure. A fixed VDD-domain delay line cannot cover the pull-up's release. At VDDIO 3.0 V the release takes about 2.45 ns on the extracted core whatever the process, VDD and temperature, while the line's delay changed by 1.5 ns between ss at 1.62 V and fs at 1.98 V, 70 C. With the line sized for 6.0 ns at ss, the falling-edge gate margin at code 7 was -0.78 ns at fs, 1.98 V, 3.0 V, 70 C (extracted, runs made before commit 4c7e37f).
 
 ## Fix
 
@@ -22,9 +22,9 @@ The latch was resized at the same time. The feet are 2 um, the a-side latch PMOS
 
 | Corner | Delay (ns) | Stress (V) | Run |
 |---|---|---|---|
-| tt | 5.84 to 6.12 | 2.069 | /tmp/runs/core/drv_tt, driver bench, extracted |
-| ss | 6.50 to 6.77 | 2.071 | /tmp/runs/core/drv_ss, driver bench, extracted |
-| ff | 5.16 to 5.17 | 2.194 | /tmp/runs/core/drv_ff, driver bench, extracted |
+| tt | 5.84 to 6.12 | 2.069 | run made before commit 4c7e37f, driver bench, extracted |
+| ss | 6.50 to 6.77 | 2.071 | run made before commit 4c7e37f, driver bench, extracted |
+| ff | 5.16 to 5.17 | 2.194 | run made before commit 4c7e37f, driver bench, extracted |
 
 The driver bench prints a delay for each edge direction, given here as a range. On the schematic the falling-edge gate margin at code 7 is 0.095 ns or more at 39 of 40 crossings of process, VDD, VDDIO and temperature, and -0.002 ns at sf, 1.98 V, 3.0 V, 0 C. On the extracted core it is 0.6 to 1.2 ns at tt, ss and ff, because the drawn sense node is slower. core_stress at ff gives 2.198 V on the extracted core (XM7 of xshifter1 on the first edge). The ground current now rises at 64 to 77 mA/ns (extracted), against 11 to 19 mA/ns with the old core, because the NG pull-ups were widened for the drawn NG lines.
 
@@ -32,4 +32,4 @@ The driver bench prints a delay for each edge direction, given here as a range. 
 
 The whole signoff run of the first release-sense revision (clean clone of commit 4c7e37f) failed two rows that the block runs above had not reached. The driver bench at sf gave 2.233 V, from the shared VPS line dipping on an edge (gate-drain of the output clamp XM16 and the cascode XM2 in xshifter0, gate-source of XM6), because the wider PG pull-up and the faster latch move more charge through those gates. The power-up bench at ff gave 2.268 V on the replica XM46 (VDDIO first), because the sense_top keeper, a regular NMOS with its bulk on VSS, only held sense_top at VN less 1.5 V. The VPS capacitors were doubled (6 to VDDIO and 8 to VSS a shifter, the 3:4 split kept) and the keeper is now an lvt device.
 
-With those two changes the power-up bench at ff still gave 2.233 V with VDD first (run /tmp/runs/core/fx_pu_ff). While VP and VN were still low the sense nodes floated near 0.73 V, all three OFF flags sat half-way, and when the keepers snapped the flags fell together and kicked the predriver's ready_b stack nodes to -0.25 V (XM66 at 2.23 V). A weak pull-down enabled by INB (0.42/4 um) now holds each sense node low while the pull-up is meant to be off. The power-up bench at ff then gives 2.09 V (VDD first) and 2.177 V (VDDIO first), and the driver bench gives 2.184 V at sf and 6.67 to 6.80 ns at ss, extracted (runs /tmp/runs/core/fx2_pu_ff, fx_drv_sf, fx_drv_ss; the driver runs predate the weak pull-down).
+With those two changes the power-up bench at ff still gave 2.233 V with VDD first (run made before commit 611fd93). While VP and VN were still low the sense nodes floated near 0.73 V, all three OFF flags sat half-way, and when the keepers snapped the flags fell together and kicked the predriver's ready_b stack nodes to -0.25 V (XM66 at 2.23 V). A weak pull-down enabled by INB (0.42/4 um) now holds each sense node low while the pull-up is meant to be off. The power-up bench at ff then gives 2.09 V (VDD first) and 2.177 V (VDDIO first), and the driver bench gives 2.184 V at sf and 6.67 to 6.80 ns at ss, extracted (runs made before commit 611fd93; the driver runs predate the weak pull-down).

@@ -9,7 +9,7 @@ At the first rise after a settled low pad, the PMOS cascode of an enabled unit (
 
 An edge needs several milliamps a unit, so the cascode as drawn cannot stay under 2.15 V there. VP cannot go lower, because the cascode's gate-to-well voltage (VDDIO less VP, 2.05 V at 3.6 V) is at its own limit.
 
-Each attempt below was run on the schematic (runs /tmp/s10/h_out_runs and /tmp/s10/b_*, c_*), with the idle current of core_idle at ff, 1.98 V, 3.6 V, 70 C (baseline 5.23 uA pad low, 4.80 uA pad high) and core_slew at code 7 at ss and sf, 1.62 V, 3.0 V, 0 C.
+Each attempt below was run on the schematic (runs made before commit e6915c8), with the idle current of core_idle at ff, 1.98 V, 3.6 V, 70 C (baseline 5.23 uA pad low, 4.80 uA pad high) and core_slew at code 7 at ss and sf, 1.62 V, 3.0 V, 0 C.
 
 | Change | XM8 at sf, ss (V) | What broke |
 |---|---|---|

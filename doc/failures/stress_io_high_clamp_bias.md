@@ -2,7 +2,7 @@
 
 The level shifter's VPS string (four lvt PMOS diodes over a long PMOS load whose gate is on VSS) gives a drop VDDIO less VPS that rises by 0.40 V from VDDIO 3.0 to 3.6 V at sf, 0 C, because the load runs near its threshold and its current grows eightfold with VPS (0.63 nA at 3.0 V, 5.1 nA at 3.6 V, operating point of core_pg_level, schematic). The output clamp XM16 and the latch cascodes XM2 and XM6 see that drop from gate to source while their node sits at VDDIO, 2.37 to 2.41 V at sf, 1.62 V, 3.6 V, 0 C.
 
-The string was replaced by one bias for the three shifters: two lvt PMOS diodes (3/0.42 um) from VDDIO, then 12 MOhm to VPS and 30 MOhm from VPS to VSS. The resistive load makes the current follow VPS only linearly, so the drop rises by about 0.21 V from 3.0 to 3.6 V, and the two diodes keep some of the fall with temperature and fast PMOS that the PG undershoot at hot, fast PMOS needs. Runs /tmp/s10/o_* (string) and /tmp/s10/n_st_* and /tmp/s10/g_sl_* (two diodes, ideal resistors for the load, the shifters' own strings removed), all schematic:
+The string was replaced by one bias for the three shifters: two lvt PMOS diodes (3/0.42 um) from VDDIO, then 12 MOhm to VPS and 30 MOhm from VPS to VSS. The resistive load makes the current follow VPS only linearly, so the drop rises by about 0.21 V from 3.0 to 3.6 V, and the two diodes keep some of the fall with temperature and fast PMOS that the PG undershoot at hot, fast PMOS needs. Runs made before commit 324e214, of the string and of two diodes with ideal resistors for the load and the shifters' own strings removed, all schematic:
 
 | Case | String | Two diodes and resistors |
 |---|---|---|

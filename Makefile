@@ -75,6 +75,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the configurations run side by side, each into its own log, which is printed whole after all end
 signoff: all
 	@mkdir -p build/logs
+	git describe --always --dirty --abbrev=7 > build/logs/signoff_commit
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  { signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.status; } & \

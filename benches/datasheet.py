@@ -119,7 +119,47 @@ def commit_of(root):
     return done.stdout.strip() or "an uncommitted tree"
 
 
-def row_table(configuration, rows, values, pending, run, extra=None):
+def run_commit(root):
+    """The commit that make signoff ran on, which it writes beside its logs."""
+    path = root / "build" / "logs" / "signoff_commit"
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing: run make signoff first")
+    commit = path.read_text().strip()
+    if not commit:
+        raise DatasheetError(f"{path} is empty")
+    return commit
+
+
+def cornerless_benches(config):
+    data = tomllib.loads(config.read_text())
+    return {bench["name"] for bench in data.get("bench", []) if "no_corners" in bench}
+
+
+def crossings_summary(path):
+    """The record's own opening paragraph, which names its runs and netlists."""
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    paragraph = []
+    for line in lines[2:] if len(lines) > 2 and set(lines[1]) <= {"=", "-"} else lines:
+        if not line.strip():
+            if paragraph:
+                break
+            continue
+        paragraph.append(line.strip())
+    if not paragraph:
+        raise DatasheetError(f"{path} has no opening paragraph")
+    return " ".join(paragraph)
+
+
+def margin_text(row, margin):
+    if row.get("max") or row.get("min"):
+        return f"{margin:.1f}%"
+    unit = row.get("unit", "")
+    return f"{margin:.3g} {unit}".strip()
+
+
+def row_table(configuration, rows, values, pending, run, extra=None, cornerless=()):
     lines = ["| Row | Limit | Worst | Margin | Where | From | Status |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         key = f"{configuration}:spec:{name}"
@@ -140,8 +180,9 @@ def row_table(configuration, rows, values, pending, run, extra=None):
         status = "met" if margin >= 0 else ("open, listed in signoff/pending" if key in pending else "missed")
         if row.get("stretch") and margin < 0:
             status = "missed, gates nothing"
-        margin_text = f"{margin:.1f}%" if (row.get("max") or row.get("min")) else f"{margin:.3g}"
-        lines.append(f"| {row['about']}{stretch} | {limit_text(row)} | {value:.4g} {unit} | {margin_text} | "
+        if bench_of(row) in cornerless:
+            where = "no corner"
+        lines.append(f"| {row['about']}{stretch} | {limit_text(row)} | {value:.4g} {unit} | {margin_text(row, margin)} | "
                      f"{where} | {tag}, {row_run} | {status} |")
     return lines
 
@@ -254,7 +295,7 @@ def main(argv=None):
     root = Path(arguments.root)
     doc = root / "doc"
     pending = pending_keys(root / "signoff" / "pending")
-    run = f"signoff run of {commit_of(root)}"
+    run = f"signoff run of {run_commit(root)}"
 
     extra = {}
     summary_path = root / "build" / "mc" / "summary.json"
@@ -269,7 +310,8 @@ def main(argv=None):
         spec_folder = root / "build" / "signoff" / configuration / "spec"
         rows = load_rows(root / "signoff" / f"{configuration}.toml")
         values = read_values(spec_folder / "values.csv")
-        sections.append((configuration, row_table(configuration, rows, values, pending, run, extra)))
+        cornerless = cornerless_benches(root / "signoff" / f"{configuration}.toml")
+        sections.append((configuration, row_table(configuration, rows, values, pending, run, extra, cornerless)))
 
     spec_folder = root / "build" / "signoff" / "jarrah" / "spec"
     figures = corner_figures(spec_folder)
@@ -328,9 +370,11 @@ def main(argv=None):
         *(["![slew with and without compensation, model](mc.png)", ""] if "mc" not in pending else []),
         "## Crossings and mismatch",
         "",
-        "The crossings of the specification's ranges beyond the five corners are recorded in doc/crossings.rst "
-        "(`make crossings`, schematic). Mismatch rows (comparator offset, VDDIO and VDD class boundaries, PG low "
-        "level) run 16 fixed-seed samples in the signoff run and appear in the table above.",
+        "The crossings of the specification's ranges beyond the five corners are recorded in doc/crossings.rst, "
+        f"which opens as follows. {crossings_summary(doc / 'crossings.rst')}",
+        "",
+        "Mismatch rows (comparator offset, VDDIO and VDD class boundaries, PG low level) run 16 fixed-seed samples "
+        "in the signoff run and appear in the table above.",
         "",
         "## Open items",
         "",

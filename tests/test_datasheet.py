@@ -42,3 +42,24 @@ def test_missing_and_garbled_values_fail(tmp_path):
     headless.write_text("delay tt 6.0\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(headless)
+
+
+def test_slack_margin_in_its_unit():
+    assert datasheet.margin_text({"min": 0, "unit": "ns"}, 0.2041) == "0.204 ns"
+    assert datasheet.margin_text({"max": 7, "unit": "ns"}, 4.4) == "4.4%"
+
+
+def test_run_commit_needs_the_signoff_run(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_commit(tmp_path)
+    (tmp_path / "build" / "logs").mkdir(parents=True)
+    (tmp_path / "build" / "logs" / "signoff_commit").write_text("abc1234\n")
+    assert datasheet.run_commit(tmp_path) == "abc1234"
+
+
+def test_crossings_summary_is_the_opening_paragraph(tmp_path):
+    record = tmp_path / "crossings.rst"
+    record.write_text("Crossings\n=========\n\nRuns of make crossings on commit abc1234.\nSecond line.\n\nTable.\n")
+    assert datasheet.crossings_summary(record) == "Runs of make crossings on commit abc1234. Second line."
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.crossings_summary(tmp_path / "missing.rst")

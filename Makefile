@@ -14,7 +14,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SAVED_BENCHES := driver powerup idle power core_stress core_powerup
 SAVE_FLAGS_driver := --currents pad
 
-.PHONY: all cells rtl saves model model-bench test pytest signoff sim crossings margins mc-fits logic flow datasheet mc clean
+.PHONY: all cells rtl saves model model-bench test pytest signoff sim crossings margins code-table mc-fits logic flow datasheet mc clean
 
 all: cells rtl saves model
 
@@ -97,6 +97,23 @@ flow:
 JOBS ?= 4
 crossings: all
 	$(PYTHON) benches/crossings.py --jobs $(JOBS)
+
+# the code table's runs and fit: ring counts, unit currents and the slew model's edges on the
+# schematic core, then the chosen codes of the cases nearest the window's edges; prints the RTL table
+CODE_TABLE := build/code_table
+CORNERS5 := tt,ss,ff,sf,fs
+code-table: all
+	@mkdir -p $(CODE_TABLE)
+	signoff sim signoff/jarrah.toml det_count --schematic --corner $(CORNERS5) --at vdd=1.62,1.74,1.86,1.98 \
+		--at temp=0,70 -j $(JOBS) --out $(CODE_TABLE)/det_count > $(CODE_TABLE)/det_count.log
+	signoff sim signoff/jarrah.toml core_unit --schematic --corner $(CORNERS5) --at vdd=1.62,1.74,1.86,1.98 \
+		--at vddio=3.0,3.14,3.3,3.45,3.6 --at temp=0,70 -j $(JOBS) --out $(CODE_TABLE)/core_unit > $(CODE_TABLE)/core_unit.log
+	signoff sim signoff/jarrah.toml ctl_slew --schematic --corner $(CORNERS5) --at code=2,4,7 --at vdd=1.62,1.98 \
+		--at vddio=3.0,3.6 --at temp=0,70 -j $(JOBS) --out $(CODE_TABLE)/ctl_slew > $(CODE_TABLE)/ctl_slew.log
+	$(PYTHON) benches/code_table.py $(CODE_TABLE)/*.log --todo $(CODE_TABLE)/todo.txt > $(CODE_TABLE)/table.txt
+	$(PYTHON) benches/code_table_verify.py $(CODE_TABLE)/todo.txt --jobs $(JOBS) --out $(CODE_TABLE)/verify > $(CODE_TABLE)/verify.log
+	$(PYTHON) benches/code_table.py $(CODE_TABLE)/*.log $(CODE_TABLE)/verify.log > $(CODE_TABLE)/table.txt
+	cat $(CODE_TABLE)/table.txt
 
 # break-before-make margins at code 7 over the ends of the ranges, schematic and extracted
 margins: all build/layout/driver_core.spice

@@ -21,7 +21,7 @@ PINS = [
     ("DIN", "input", "VDD", "data"),
     ("CLK", "input", "VDD", "50 MHz bench clock, counts the rings during calibration"),
     ("RST_N", "input", "VDD", "reset, low for at least 40 ms after both supplies are up"),
-    ("VREF", "input", "analog", "1.5 V comparator reference"),
+    ("VREF", "input", "analog", "1.50 V reference from a 10 kOhm source, for the comparators and the shifter bias; must be present whenever the driver is enabled"),
     ("DONE", "output", "VDD", "calibration finished, driver enabled"),
     ("NCODE[2:0]", "output", "VDD", "pull-down code, 1 to 7"),
     ("PCODE[2:0]", "output", "VDD", "pull-up code, 1 to 7"),

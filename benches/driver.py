@@ -65,6 +65,7 @@ def figures(waves, vdd, vddio):
 
     delay = delays(time[data], din[data], pad[data], vdd / 2, vddio / 2, "same")
     found += [("delay", max(delay.rise)), ("delay", max(delay.fall))]
+    found += [("delay_rise", max(delay.rise)), ("delay_fall", max(delay.fall))]
 
     check = bit_errors(time, din, pad, BIT, DATA_START, LATENCY, vdd / 2, vddio / 2, guard=GUARD)
     found.append(("bit_errors", check.errors))

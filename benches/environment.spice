@@ -2,7 +2,9 @@
 vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n {clock_pulses})
 rclock clock_source clk 100
 rreset reset_source rst_n 1k
-vref_source vref_source 0 1.5
+* vref_on delays the reference from time zero, for the power-up bench's state without it
+.param vref_on=0
+vref_source vref_source 0 pwl(0 {vref_on > 0 ? 0 : 1.5} {max(vref_on, 1p)} {vref_on > 0 ? 0 : 1.5} {vref_on + 1u} 1.5)
 rref vref_source vref 10k
 
 rdata data_source data_in 200

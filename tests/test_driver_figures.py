@@ -142,3 +142,10 @@ def test_edge_currents_per_edge():
     assert rate_ground == pytest.approx(20e-3 / 1e-9, rel=1e-3)
     assert rows[0][3] == pytest.approx(10e-3 / 1e-9, rel=1e-3)
     assert rows[2][2] == pytest.approx(0, abs=1e-18)
+
+
+def test_delay_per_edge_in_both_orders():
+    for rise, fall in ((0.6, 0.9), (0.9, 0.6)):
+        found = driver.figures(bench((rise, rise), (fall, fall), delay=4e-9), VDD, VDDIO)
+        assert values(found, "delay_rise") == pytest.approx([4 + VDDIO / rise / 2 - 0.05], abs=0.02)
+        assert values(found, "delay_fall") == pytest.approx([4 + VDDIO / fall / 2 - 0.05], abs=0.02)

@@ -27,14 +27,13 @@ vss vss 0 0
 vreset reset_source 0 0
 vdata data_source 0 0
 
-* breakpoints every 20 ns through each ramp and 20 us after it hold the step there; the holds
-* between run at up to 2 us
-vgrid_first grid_first 0 pulse(0 1 1u 20n 20n 0 40n 750)
-rgrid_first grid_first 0 1meg
-vgrid_second grid_second 0 pulse(0 1 {second} 20n 20n 0 40n 750)
-rgrid_second grid_second 0 1meg
-vgrid_reference grid_reference 0 pulse(0 1 {vref_on} 20n 20n 0 40n 750)
-rgrid_reference grid_reference 0 1meg
+* a 4 MHz sine on a capacitor, only through each ramp and 20 us after it, keeps the step near
+* 20 ns there by truncation error; the holds between run at up to 2 us
+.param window=30u
+bgrid grid 0 v = (time > 1e-6 && time < 1e-6 + {window}) ? sin(25.133e6*(time - 1e-6)) :
++ ((time > {second} && time < {second + window}) ? sin(25.133e6*(time - {second})) :
++ ((time > {vref_on} && time < {vref_on + window}) ? sin(25.133e6*(time - {vref_on})) : 0))
+cgrid grid 0 1p
 
 .options klu
 .tran 1n {stop} 0 2u

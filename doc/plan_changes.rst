@@ -94,3 +94,12 @@ Each change is listed with the run that showed the need. All runs are of the sch
      - each level shifter senses its own release with a replica pull-up switch and raises OFF;
        the pull-down enable is a NOR of the data request and the NAND of the three OFF flags
        (doc/failures/core_release_wait.md).
+   * - Shifter bias
+     - an amplifier forces a fraction of VREF across R1, and an NMOS mirror carries that current
+       into VDDIO through R2 and an lvt PMOS diode
+     - pbias has one branch. The sink's source is the sense resistor itself, so there is no
+       mirror, whose second branch would double the current in a 0.3 uA budget. VREF is halved
+       by a divider (0.16 uA from VREF), and a bleed resistor from VPS to the sense node is the
+       passive clamp, which holds VDDIO less VPS at 1.40 to 1.88 V with VDDIO alone
+       (pbias_powerup) and whose current the loop takes out of the sink in operation
+       (doc/pbias.rst).

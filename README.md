@@ -242,6 +242,6 @@ make model-bench CORNER=tt
 | `doc/` | design review, crossings record, design notes, records of design failures and the layout picture |
 
 The design review and its runs are in `doc/design_review.rst`, the crossings in
-`doc/crossings.rst`, the controller's flow in `doc/flow.rst`, departures from the plan in
-`doc/plan_changes.rst`, and each design failure met so far, with its cause and fix, in
-`doc/failures/`.
+`doc/crossings.rst`, the controller's flow in `doc/flow.rst`, the shifter bias cell pbias in
+`doc/pbias.rst`, departures from the plan in `doc/plan_changes.rst`, and each design failure
+met so far, with its cause and fix, in `doc/failures/`.

@@ -7,8 +7,9 @@ XM16) and their latch cascodes (XM2, XM6). It sets
     VDDIO - VPS = k VREF + Vsg
 
 where k is 31/36 and Vsg is the source-gate voltage of one lvt PMOS diode. The drop therefore
-does not follow VDDIO, and it follows process and temperature through one lvt threshold only. The cell is a schematic leaf (cells/pbias.sch) and is not yet
-instantiated in driver_core or driver_top.
+does not follow VDDIO, and it follows process and temperature through one lvt threshold only.
+The cell is a schematic leaf (cells/pbias.sch) and is not yet instantiated in driver_core or
+driver_top.
 
 Ports
 -----
@@ -42,8 +43,9 @@ outside it.
 
 The bleed resistor (29 units) joins VPS to the sense node. With the amplifier off, because VDD
 or VREF is absent or the loop has not started, the drop resistor, the diode, the bleed and the
-sense resistor divide VDDIO, and VDDIO less VPS sits at about 0.4 VDDIO plus 0.6 of the diode,
-1.40 to 1.88 V over the corners, with nothing else powered. In operation the bleed's current
+sense resistor divide VDDIO, and VDDIO less VPS sits at about 0.4 VDDIO plus 0.6 of the diode.
+With VDDIO alone that is 1.40 to 1.88 V over the five corners, VDDIO 3.0 and 3.6 V and 0 and
+70 C (pbias_powerup). In operation the bleed's current
 also flows through the sense resistor, whose current the loop sets, so the sink carries only
 the rest and the drop is unchanged. At fast PMOS, 70 C and VDDIO 3.6 V the bleed carries nearly
 the whole sense current (loop gain 6.5 dB at VDD 1.62 V), and the divider's drop then equals the
@@ -95,12 +97,15 @@ law's, 1.65 V.
 k was chosen from the pair sf, 0 C and fs, 70 C. At sf, 0 C the drop must stay under 2.09 V at
 VDDIO 3.6 V with VREF 1% high and mismatch counted, and above 1.95 V at VDDIO 3.0 V with VREF 1%
 low, because the pull-up's gate drive at that corner must not fall below that of the diode
-strings. With 31 units the nominal drop there is 2.039 V, which leaves 18 mV to the upper bound and
-56 mV to the lower one after 3 sigma of mismatch. The output impedance is the drop resistor plus the diode, about
-13 MOhm, so with the shifters' 33.6 pF VPS relaxes with a time constant of 0.44 ms. The edges'
-kicks are charge on gate and MIM capacitance that the opposite edge returns, and pbias only holds
-the mean. VPS draws no DC current from pbias, and each nanoampere drawn from it would move it by
-13 mV.
+strings. With 31 units the nominal drop there is 2.039 V, which leaves 18 mV to the upper bound
+and 56 mV to the lower one after 3 sigma of mismatch.
+
+The output impedance at VPS is the drop resistor plus the diode, 11.5 to 14.9 MOhm at 1 Hz over
+the corners (pbias_window), so with the shifters' 33.6 pF VPS relaxes with a time constant of
+0.36 to 0.46 ms. pbias restores a 30 mV kick with only about 2 nA, so it holds the mean of VPS
+and the kicks of the edges must cancel between opposite edges. The driver bench's PRBS7 run will
+show that once pbias is in the core. The shifters draw no DC current from VPS, and each
+nanoampere drawn would move it by about 13 mV.
 
 Results
 -------

@@ -49,7 +49,8 @@ With VDDIO alone that is 1.40 to 1.88 V over the five corners, VDDIO 3.0 and 3.6
 also flows through the sense resistor, whose current the loop sets, so the sink carries only
 the rest and the drop is unchanged. At fast PMOS, 70 C and VDDIO 3.6 V the bleed carries nearly
 the whole sense current (loop gain 6.5 dB at VDD 1.62 V), and the divider's drop then equals the
-law's, 1.65 V.
+law's, 1.65 V. Clamps referred to VN or to VSS cannot hold both ends of the window
+(doc/failures/pbias_passive_clamp.md).
 
 .. list-table::
    :header-rows: 1

@@ -148,7 +148,7 @@ clean:
 
 # drawn core: the layout script writes the GDS, drc.tcl and extract.tcl run Magic's DRC and extraction,
 # netgen matches the merged devices, and the driver bench reruns on the extracted core
-CORE_CELLS := build/cells/predriver.spice build/cells/level_shifter.spice build/cells/output_stage.spice
+CORE_CELLS := build/cells/predriver.spice build/cells/pbias.spice build/cells/level_shifter.spice build/cells/output_stage.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: core-layout core-lvs

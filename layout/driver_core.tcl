@@ -31,11 +31,16 @@ proc shapes_of {def} {
     }
     set found [dict create]
     set layer ""
+    # a file without magscale is in lambda, twice the internal grid
+    set scale 2
     set file [open $build/mag/$def.mag]
     foreach line [split [read $file] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {2 * $numerator / $denominator}]
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend found $layer [list $a $b $c $d]
+            dict lappend found $layer [lmap value [list $a $b $c $d] {expr {$value * $scale}}]
         }
     }
     close $file
@@ -463,6 +468,34 @@ proc capacitor {name w l left y side top bottom} {
     return [expr {$x + $half_x}]
 }
 
+# a string of 400 um res_high_po units as one snake of 50 um stripes, with no guard ring, its left
+# edge at left and its bottom at y; both ends sit at the bottom, where li runs down past the
+# poly contact to a metal1 pad, since an mcon cannot sit on the contact itself
+proc resistor {name units left y from to} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l 50 nx [expr {8 * $units}] snake 1 guard 0
+    select cell $name
+    set def [instance list celldef]
+    lassign [box values] x1 y1 x2 y2
+    set half_x [expr {($x2 - $x1) / 2}]
+    set half_y [expr {($y2 - $y1) / 2}]
+    move to $left $y
+    select clear
+    set x [expr {$left + $half_x}]
+    set middle_y [expr {$y + $half_y}]
+    set ends [lsort -integer -index 0 [dict get [shapes_of $def] xpolycontact]]
+    foreach end $ends net [list $from $to] {
+        lassign $end a b c d
+        set cx [expr {$x + ($a + $c) / 2}]
+        set bottom [expr {$middle_y + $b}]
+        rect li [expr {$x + $a}] [expr {$bottom - [um 0.6]}] [expr {$x + $c}] [expr {$middle_y + $d}]
+        rect mcon [expr {$cx - [um 0.085]}] [expr {$bottom - [um 0.485]}] [expr {$cx + [um 0.085]}] [expr {$bottom - [um 0.315]}]
+        via1_pad $cx [expr {$bottom - [um 0.4]}]
+        strap $net m2 $cx $cx [expr {$bottom - [um 0.4]}] -1
+    }
+    return [expr {$x + $half_x}]
+}
+
 # schematic devices, {name model W L nf drain gate source body}, with nets named as signoff flattens them
 
 proc output_unit {k bit} {
@@ -616,6 +649,21 @@ set shifter_devices {
     {XM43 pfet_01v8 0.42 10 1 VSS VSS vps_load17 VPS}
 }
 set shifter_ports {IN INB OUT OFF VN VP VPS VDD VDDIO VSS}
+
+set pbias_devices {
+    {XM6 pfet_01v8 2 4 1 mirror mirror VDD VDD}
+    {XM7 pfet_01v8 2 4 1 gate mirror VDD VDD}
+    {XM1 pfet_01v8_lvt 2 8 1 VPS VPS drop drop}
+    {XM4 nfet_01v8 4 2 1 mirror vset tail VSS}
+    {XM5 nfet_01v8 4 2 1 gate fb tail VSS}
+    {XM3 nfet_01v8_lvt 4 2 1 cascode gate fb VSS}
+    {XM2 nfet_01v8 1 1 1 VPS VN cascode VSS}
+}
+set pbias_ports {VREF VPS VN VDD VDDIO VSS}
+set pbias_nets {mirror gate drop cascode fb vset tail}
+# the resistor strings of 400 um res_high_po units, {from to units}, a snake each, the sense and
+# drop strings side by side since their ratio sets the drop
+set pbias_strings {VREF vset 12 vset VSS 12 VSS tail 14 VDDIO drop 31 VSS fb 18 VPS fb 29}
 # the VPS capacitors, {top bottom count}, 20 x 20 um each
 set shifter_capacitors {VDDIO VPS 6 VPS VSS 8}
 
@@ -637,7 +685,7 @@ proc renamed {devices ports nets prefix} {
 
 # floor plan
 
-set ports {DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP PAD VDD VDDIO VSS}
+set ports {DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP VREF PAD VDD VDDIO VSS}
 set pitch [um 0.8]
 
 set channel A
@@ -681,6 +729,12 @@ foreach {first count} {vps_diode 3 vps_load 17} {
         for {set k 0} {$k < 3} {incr k} { bus xshifter${k}_$first$n [expr {$y + ($n % 2) * $pitch}] [um 0.4] }
     }
     set y [expr {$y + 2 * $pitch}]
+}
+
+# the shifter bias's own nodes
+foreach net $pbias_nets {
+    bus xpbias_$net $y [um 0.4]
+    set y [expr {$y + $pitch}]
 }
 
 # the shifters' inputs, with a free track between each two
@@ -836,6 +890,11 @@ foreach devices $chains {
     row $devices $row_b -1
 }
 
+# the shifter bias after them, with room for the links of its nodes to channel E
+set cursor [expr {$cursor + [um 3]}]
+row [renamed $pbias_devices $pbias_ports $pbias_ports xpbias] $row_b -1
+set pbias_links [expr {$cursor + [um 2]}]
+
 # channel D above row B, and row N of the shifters' VPS capacitors facing it; links after
 # each shifter join the VPS and VDDIO buses of channels B and D
 set channel D
@@ -857,6 +916,36 @@ foreach {start end} $shifter_span {
             set place [expr {[capacitor xcap_shift${start}_[incr n] 20 20 $place [expr {$row_n + [um 10.2]}] -1 $top $bottom] + [um 1.5]}]
         }
     }
+}
+
+# channel E above row N, and row R of the bias's resistor strings facing it; links join the
+# bias's nodes to channel B and its supplies and output to channel D
+set channel E
+set y [expr {$row_n + [um 22]}]
+foreach net [list VSS VDDIO VPS VREF {*}[lmap net $pbias_nets {string cat xpbias_ $net}]] {
+    bus $net $y [um 0.4]
+    set y [expr {$y + $pitch}]
+}
+set row_r [expr {$y + [um 2.5]}]
+set place [expr {[capacitor xpbias_XC1 16 16 [expr {max($place, $pbias_links + [um 20])}] [expr {$row_n + [um 10.2]}] 1 xpbias_gate VSS] + [um 1.5]}]
+set x 0
+set n 0
+foreach {from to units} $pbias_strings {
+    foreach net [list $from $to] {
+        if {$net ni $pbias_ports} { lset pbias_strings [expr {3 * $n + ($net eq $to)}] xpbias_$net }
+    }
+    lassign [lrange $pbias_strings [expr {3 * $n}] [expr {3 * $n + 1}]] one two
+    set x [expr {[resistor xpbias_string$n $units $x $row_r $one $two] + [um 1.5]}]
+    incr n
+}
+set x $pbias_links
+foreach net {vset fb drop tail gate} {
+    spine xpbias_$net $x [um 0.4] E B
+    set x [expr {$x + [um 1.2]}]
+}
+foreach net {VPS VDDIO VSS} {
+    spine $net $x [um 0.8] E D
+    set x [expr {$x + [um 1.5]}]
 }
 
 # each gate line crosses between the channels on metal4, above the first unit of its bit

@@ -12,7 +12,7 @@ import re
 import sys
 from collections import defaultdict
 
-PORTS = "DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP PAD VDD VDDIO VSS".split()
+PORTS = "DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP VREF PAD VDD VDDIO VSS".split()
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
@@ -35,6 +35,15 @@ def number(text):
     return float(match[1]) * scale.get(match[2], 1.0)
 
 
+def terminals(line):
+    """MIM capacitors have two terminals, poly resistors three (with the body), transistors four."""
+    if "cap_mim" in line:
+        return 2
+    if "res_high_po" in line:
+        return 3
+    return 4
+
+
 def read_layout(path, top):
     devices, capacitors, inside = [], [], False
     for line in logical_lines(path):
@@ -49,7 +58,7 @@ def read_layout(path, top):
         if not inside:
             continue
         if keyword.startswith("x"):
-            count = 2 if "cap_mim" in line else 4
+            count = terminals(line)
             values = dict(word.split("=", 1) for word in words[count + 2:])
             devices.append({"nets": words[1:count + 1], "model": words[count + 1],
                             **{key.lower(): number(value) for key, value in values.items()}})
@@ -82,7 +91,7 @@ def schematic_names(path, top):
         for inner in cells[cell]["lines"]:
             if not inner[0].lower().startswith("x"):
                 continue
-            count = 2 if "cap_mim" in " ".join(inner) else 4
+            count = terminals(" ".join(inner))
             flat = [ports.get(net, f"{words[0]}_{net}") for net in inner[1:count + 1]]
             values = {key.lower(): value for key, value in (word.split("=", 1) for word in inner[count + 2:] if "=" in word)}
             names[key_of(flat, inner[count + 1], number(values["l"]), number(values.get("w", "0")))].append(f"{words[0]}_{inner[0]}")
@@ -90,9 +99,12 @@ def schematic_names(path, top):
 
 
 def key_of(nets, model, length, width=0.0):
-    """Fingers in parallel share a key; a capacitor keeps its plates in order and its size."""
+    """Fingers in parallel share a key; a capacitor keeps its plates in order and its size, and a
+    resistor its length, body and ends in either order."""
     if len(nets) == 2:
         return (model.lower(), round(length, 4), round(width, 4), *(net.lower() for net in nets))
+    if len(nets) == 3:
+        return (model.lower(), round(length, 4), nets[2].lower(), frozenset(net.lower() for net in nets[:2]))
     drain, gate, source, body = (net.lower() for net in nets)
     return (model.lower(), round(length, 4), gate, body, frozenset((drain, source)))
 
@@ -127,6 +139,10 @@ def main(argv=None):
         name = "X" + names.get(key, f"m{n}")
         if len(first["nets"]) == 2:
             lines.append(f"{name} {' '.join(first['nets'])} {first['model']} w={first['w']:.6g} l={first['l']:.6g} m={len(fingers)}")
+            continue
+        if len(first["nets"]) == 3:
+            lines += [f"{name}{'' if len(fingers) == 1 else f'_{index}'} {' '.join(one['nets'])} {one['model']} l={one['l']:.6g}"
+                      for index, one in enumerate(fingers)]
             continue
         lines.append(f"{name} {' '.join(first['nets'])} {first['model']} w={total['w']:.6g} l={first['l']:.6g} nf={len(fingers)} "
                      f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}")

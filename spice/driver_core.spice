@@ -1,7 +1,9 @@
-.subckt driver_core DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP PAD VDD VDDIO VSS
+.subckt driver_core DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP VREF PAD VDD VDDIO VSS
 
 xpredriver DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 NG0 NG1 NG2 PI0 PI1 PI2 PIB0 PIB1 PIB2 OFF0 OFF1 OFF2
 + VDD VSS predriver
+
+xpbias VREF VPS VN VDD VDDIO VSS pbias
 
 xshifter0 PI0 PIB0 PG0 OFF0 VN VP VPS VDD VDDIO VSS level_shifter
 xshifter1 PI1 PIB1 PG1 OFF1 VN VP VPS VDD VDDIO VSS level_shifter

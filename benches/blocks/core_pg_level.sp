@@ -6,7 +6,10 @@ vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 
 xbias vn vp vddio 0 bias_divider
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+* reference through its 10 kOhm source
+vref_source vref_source 0 1.5
+rref vref_source vref 10k
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vref pad vdd vddio 0 driver_core
 cpad pad 0 20p
 
 * code 7 and the pad held high from the operating point

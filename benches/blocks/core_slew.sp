@@ -18,7 +18,10 @@ vvss vss 0 0
 .include $ROOT/spice/driver_core.spice
 
 xbias vn vp vddio 0 bias_divider
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio vss driver_core
+* reference through its 10 kOhm source
+vref_source vref_source 0 1.5
+rref vref_source vref 10k
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vref pad vdd vddio vss driver_core
 cpad pad 0 20p
 
 vdata data 0 pulse(0 {vdd} 5n {edge} {edge} 40n 200n)

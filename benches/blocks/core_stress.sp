@@ -17,7 +17,10 @@ vvddio vddio 0 {vddio}
 xbias vn_tap vp vddio 0 bias_divider
 vshift vn_tap vn {vn_shift}
 
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+* reference through its 10 kOhm source
+vref_source vref_source 0 1.5
+rref vref_source vref 10k
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vref pad vdd vddio 0 driver_core
 cpad pad 0 20p
 
 * coupling = 1 adds the drawn cascode's source-drain capacitance from the pad to each down_mid

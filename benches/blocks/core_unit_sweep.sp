@@ -17,7 +17,10 @@ vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 
 xbias vn vp vddio 0 bias_divider
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+* reference through its 10 kOhm source
+vref_source vref_source 0 1.5
+rref vref_source vref 10k
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vref pad vdd vddio 0 driver_core
 
 vdata data 0 pwl(0 0 26n 0 26.1n {vdd} 72n {vdd} 72.1n 0)
 rdata data din 100

@@ -24,7 +24,10 @@ vvp vp_source 0 {0.43*vddio}
 rvp vp_source vp 100k
 cvp_top vddio vp 108p
 cvp_bottom vp 0 144p
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+* reference through its 10 kOhm source
+vref_source vref_source 0 1.5
+rref vref_source vref 10k
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vref pad vdd vddio 0 driver_core
 cpad pad 0 20p
 
 vdata data 0 pulse(0 {vdd} 5n 100p 100p 2u 4u)

@@ -10,7 +10,10 @@ drawn driver core terminal voltages on ten edges after 2 us of low pad, code 2
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 xbias vn vp vddio 0 bias_divider
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+* reference through its 10 kOhm source
+vref_source vref_source 0 1.5
+rref vref_source vref 10k
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vref pad vdd vddio 0 driver_core
 cpad pad 0 20p
 
 vdata data 0 pulse(0 {vdd} 2u 50p 50p 20n 40n 5)

@@ -58,3 +58,29 @@ def test_power_weights_each_supply_by_its_own_voltage():
     # 1 mA from VDD at 1.8 V and 2 mA from VDDIO at 3.3 V is 8.4 mW; swapping the currents gives 6.9 mW
     assert power.average_power(supplies(time, np.full_like(time, -1e-3), np.full_like(time, -2e-3)), 1.8, 3.3) == pytest.approx(8.4)
     assert power.average_power(supplies(time, np.full_like(time, -2e-3), np.full_like(time, -1e-3)), 1.8, 3.3) == pytest.approx(6.9)
+
+
+powerup = load("powerup")
+
+
+def ramps(vddio, vps):
+    time = np.linspace(0, 1e-3, len(vddio))
+    return Waveforms({"time": time, "v(vddio)": np.array(vddio), "v(xtop.xcore.vps)": np.array(vps)},
+                     "time", "synthetic", "synthetic")
+
+
+def test_vps_window_only_while_vddio_is_up():
+    # before VDDIO is up the drop is small; once up it moves between 1.5 and 2.0 V
+    waves = ramps([0.0, 1.0, 3.3, 3.3, 3.3, 3.3], [0.0, 0.9, 1.8, 1.3, 1.6, 1.7])
+    assert powerup.vps_window(waves) == pytest.approx((1.5, 2.0))
+    # the same samples in the other order give the same pair
+    waves = ramps([0.0, 1.0, 3.3, 3.3, 3.3, 3.3], [0.0, 0.9, 1.3, 1.8, 1.7, 1.6])
+    assert powerup.vps_window(waves) == pytest.approx((1.5, 2.0))
+
+
+def test_vps_window_needs_vddio_and_vps():
+    with pytest.raises(MeasurementError):
+        powerup.vps_window(ramps([0.0, 0.2, 0.4], [0.0, 0.1, 0.2]))
+    waves = Waveforms({"time": np.linspace(0, 1, 3), "v(vddio)": np.full(3, 3.3)}, "time", "synthetic", "synthetic")
+    with pytest.raises(KeyError):
+        powerup.vps_window(waves)

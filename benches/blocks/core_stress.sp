@@ -70,6 +70,9 @@ let vn_move = (vn_high - vn_low)*1e3
 let vp_move = (vp_high - vp_low)*1e3
 let vp_gate_bulk = v(vddio)[0] - vp_low
 let vn_gate = vn_high
+meas tran vps_static find v(xcore.vps) at=4n
+let vps_drop = v(vddio)[0] - vps_static
+echo "vps_drop = $&vps_drop"
 echo "vn_gate = $&vn_gate"
 echo "vn_move = $&vn_move"
 echo "vp_move = $&vp_move"

@@ -24,7 +24,8 @@ Steps 1, 2, 4 and 6).
  DIN ───────────────────────► predriver ──► NG[2:0] (0 to VDD) ─────────────────► output_stage ──► PAD ── 20 pF
                                     └─────► PI[2:0] ──► level_shifter x3 ──► PG[2:0] ───┘
                               bias_divider (VDDIO) ──► VN, VP cascode gates, MIM split to VDDIO and VSS
- driver_core = predriver + level shifters (with their VPS bias) + output_stage, drawn in Magic
+ VREF ──► pbias (VDD and VDDIO) ──► VPS, the shifters' clamp and latch cascode gate
+ driver_core = predriver + pbias + level shifters + output_stage, drawn in Magic
 ```
 
 ## Results
@@ -58,7 +59,7 @@ switches the rings, the string and the divider off, and raises DONE and the outp
 | DIN | input | data, VDD domain |
 | CLK | input | 50 MHz reference clock |
 | RST_N | input | active-low reset; calibration starts at its release |
-| VREF | input | detector reference, 1.50 V from a 10 kOhm source |
+| VREF | input | reference for the comparators and pbias, 1.50 V from a 10 kOhm source, present whenever the driver is enabled |
 | DONE | output | codes latched and detectors off |
 | NCODE[2:0], PCODE[2:0] | output | chosen pull-down and pull-up codes, 1 to 7 |
 | VDD, VDDIO, VSS | supply | 1.62 to 1.98 V, 3.0 to 3.6 V, ground |
@@ -79,10 +80,14 @@ with one row of thresholds for each VDDIO class and VDD class. The thresholds we
 benches/code_table.py to schematic runs over the five processes, VDD 1.62 to 1.98 V, VDDIO 3.0 to
 3.6 V and 0 and 70 C, and the runs are named beside them in rtl/controller.sv.
 
-The level shifters pull PG down to a bias VPS plus one lvt threshold. VPS is made in each shifter
-by four lvt PMOS diodes from VDDIO, so the pull-up's gate drive grows where the PMOS is slow. The
-cascode gates come from a res_high_po divider at 0.575 (VN) and 0.43 (VP) of VDDIO, decoupled by
-MIM capacitors split to VDDIO and VSS, part of them inside the drawn core.
+The level shifters pull PG down to a bias VPS plus one lvt threshold. VPS comes from pbias, one
+cell inside the drawn core for all three shifters, which holds VDDIO less VPS at 31/36 of VREF plus
+the source-gate voltage of one lvt PMOS diode (doc/pbias.rst). The drop therefore does not follow
+VDDIO, and it follows process and temperature through one threshold, so the pull-up's gate drive
+grows where the PMOS is slow. VREF must be present whenever the driver is enabled, not only during
+calibration, and pbias draws up to 0.18 uA from it. The cascode gates come from a res_high_po
+divider at 0.575 (VN) and 0.43 (VP) of VDDIO, decoupled by MIM capacitors split to VDDIO and VSS,
+part of them inside the drawn core.
 
 ## Running
 

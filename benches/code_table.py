@@ -6,8 +6,9 @@ import sys
 
 import numpy as np
 
-AIM = 0.8
-LOW, HIGH = 0.6, 1.0
+# (lowest, aim, highest) slew of each edge in V/ns; the fall aims higher, because its delay
+# budget needs at least 0.7 V/ns at slow NMOS and low VDD
+WINDOWS = {"rise": (0.6, 0.8, 1.0), "fall": (0.7, 0.84, 1.0)}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 VDD_BOUNDARIES = (1.74, 1.86)
 VDDIO_BOUNDARIES = (3.14, 3.45)
@@ -75,28 +76,20 @@ class SlewModel:
         drive = code * unit
         return drive * math.exp(float(np.dot(self.weights, self.features(code, unit, vddio, temp))))
 
-    def ideal_code(self, unit, vddio, temp):
-        low, high = 0.3, 20.0
-        for _ in range(60):
-            middle = math.sqrt(low * high)
-            if self.slew(middle, unit, vddio, temp) < AIM:
-                low = middle
-            else:
-                high = middle
-        return math.sqrt(low * high)
+
+def log_window(edge):
+    low, aim, high = WINDOWS[edge]
+    return math.log(low / aim), math.log(high / aim)
 
 
-WINDOW_LOW = math.log(LOW / AIM)
-WINDOW_HIGH = math.log(HIGH / AIM)
-
-
-def cost(error):
-    """A miss of the 0.6 to 1.0 V/ns window costs far more than any distance from the aim."""
-    excess = max(0.0, error - WINDOW_HIGH) + max(0.0, WINDOW_LOW - error)
+def cost(error, window=log_window("rise")):
+    """A miss of the edge's window costs far more than any distance from its aim."""
+    low, high = window
+    excess = max(0.0, error - high) + max(0.0, low - error)
     return 100.0 * excess * excess + error * error
 
 
-def fit_thresholds(points):
+def fit_thresholds(points, window=log_window("rise")):
     """Six ascending thresholds for code = 1 + #{t > metric}, and the summed cost.
 
     points are (metric, errors) with errors[k - 1] the log error of code k. Codes are
@@ -114,7 +107,7 @@ def fit_thresholds(points):
             else:
                 best = min(range(code, 7), key=lambda other: total[index - 1][other])
                 previous = total[index - 1][best]
-            total[index][code] = cost(errors[code]) + previous
+            total[index][code] = cost(errors[code], window) + previous
             choice[index][code] = best
     code = min(range(7), key=lambda other: total[-1][other])
     summed = total[-1][code]
@@ -196,16 +189,17 @@ def main(argv=None):
 
     conditions = sorted(key for key in units if key[0:2] + key[3:4] in counts)
 
-    def log_errors(model, unit, vddio, temp):
-        return [math.log(model.slew(code, unit, vddio, temp) / AIM) for code in range(1, 8)]
+    def log_errors(model, unit, vddio, temp, edge):
+        aim = WINDOWS[edge][1]
+        return [math.log(model.slew(code, unit, vddio, temp) / aim) for code in range(1, 8)]
 
     n_points = {vdd_class: [] for vdd_class in range(3)}
     for process, vdd, vddio, temp in conditions:
         count_n, _ = counts[(process, vdd, temp)]
-        errors = log_errors(fall_model, units[(process, vdd, vddio, temp)][0], vddio, temp)
+        errors = log_errors(fall_model, units[(process, vdd, vddio, temp)][0], vddio, temp, "fall")
         for vdd_class in class_of(vdd, VDD_BOUNDARIES):
             n_points[vdd_class].append((int(count_n), errors))
-    n_thresholds = {vdd_class: fit_thresholds(points)[0] for vdd_class, points in n_points.items()}
+    n_thresholds = {vdd_class: fit_thresholds(points, log_window("fall"))[0] for vdd_class, points in n_points.items()}
 
     best = None
     for weight in range(0, 65, 2):
@@ -213,7 +207,7 @@ def main(argv=None):
         for process, vdd, vddio, temp in conditions:
             count_n, count_p = counts[(process, vdd, temp)]
             metric = skew_metric(int(count_p), int(count_n), weight)
-            errors = log_errors(rise_model, units[(process, vdd, vddio, temp)][1], vddio, temp)
+            errors = log_errors(rise_model, units[(process, vdd, vddio, temp)][1], vddio, temp, "rise")
             for vddio_class in class_of(vddio, VDDIO_BOUNDARIES):
                 for vdd_class in class_of(vdd, VDD_BOUNDARIES):
                     cells[(vddio_class, vdd_class)].append((metric, errors))
@@ -258,7 +252,7 @@ def main(argv=None):
                         value, source = slews[key][0 if edge == "rise" else 1], "run"
                     else:
                         value, source = model.slew(code, unit, vddio, temp), "model"
-                        todo[key] = min(todo.get(key, 9.0), abs(math.log(value / AIM)))
+                        todo[key] = min(todo.get(key, 9.0), abs(math.log(value / WINDOWS[edge][1])))
                     rows.append((process, vdd, vddio, temp, vddio_class, vdd_class, edge, code, value, source))
                     low, low_at, high, high_at = worst[edge]
                     if value < low:
@@ -267,13 +261,14 @@ def main(argv=None):
                         high, high_at = value, rows[-1]
                     worst[edge] = (low, low_at, high, high_at)
 
-    misses = [row for row in rows if not LOW <= row[8] <= HIGH]
+    misses = [row for row in rows if not WINDOWS[row[6]][0] <= row[8] <= WINDOWS[row[6]][2]]
     for edge in ("rise", "fall"):
         low, low_at, high, high_at = worst[edge]
         print(f"# slew_{edge}: {low:.3f} to {high:.3f} V/ns")
         print(f"#   lowest  {low_at}")
         print(f"#   highest {high_at}")
-    print(f"# {len(rows)} edge cases, {len(misses)} outside {LOW} to {HIGH} V/ns, "
+    windows = ", ".join(f"{edge} {low} to {high} V/ns" for edge, (low, _, high) in WINDOWS.items())
+    print(f"# {len(rows)} edge cases, {len(misses)} outside their windows ({windows}), "
           f"{sum(1 for row in rows if row[9] == 'model')} from the model")
     for row in misses:
         print("#   miss", row)

@@ -119,7 +119,7 @@ conditions.
      - Test or run
    * - DR13
      - 11 of 14 crossings exceed 2.2 V, up to 2.34 V: the predriver's delay1 dips 0.34 to 0.4 V
-       below ground, the level shifter's XM17 and XM1 reach 2.27 to 2.30 V, ring_p's nodes rise
+       below ground, level_shifter XM17 and XM1 reach 2.27 to 2.30 V, ring_p's nodes rise
        0.2 V above VDD, ring_n's 16-device stacks swing 0.46 V below ground, and the string's
        pull-down reaches 2.21 V. An interpolated 50 ps output grid read such spikes low.
      - high
@@ -235,7 +235,7 @@ raised the idle current to 21 uA.
 The crossings of that revision at VDDIO 3.41 V and above (doc/crossings.rst, driver bench and
 core_stress on the extracted core, runs of commit 780a3c0) found two groups of cases. With fast
 PMOS (fs, and ff or tt at 70 C) a latch side pulled low leaves its cascode carrying the whole top
-node (2.32 V on the schematic), the sink's first step leaves the sense cascode XM54 behind (2.25 V on the schematic), the drawn
+node (2.32 V on the schematic), the sink's first step leaves the sense cascode level_shifter XM54 behind (2.25 V on the schematic), the drawn
 output cascode's drain-source capacitance lifts out_foot (2.28 V, extracted only), and the output
 switch of an off unit sees 2.25 to 2.31 V on the driver bench. Parts that mend the shifter's three
 cases were drawn and then taken out, because their wiring added 0.37 ns to the fall delay and took

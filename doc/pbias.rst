@@ -2,7 +2,7 @@ Shifter bias
 ============
 
 pbias makes the bias VPS that the three level shifters share for their output clamp (level_shifter
-XM16) and their latch cascodes (XM2, XM6). It sets
+XM16) and their latch cascodes (pbias XM2, XM6). It sets
 
     VDDIO - VPS = k VREF + Vsg
 
@@ -33,9 +33,9 @@ Operation
 ---------
 
 A resistor divider halves VREF. An amplifier on VDD holds the top of the sense resistor at
-VREF/2 by driving the gate of the sink XM3, whose source is that node. The sink's current,
+VREF/2 by driving the gate of the sink pbias XM3, whose source is that node. The sink's current,
 VREF/2 over 18 units, flows from VDDIO through the drop resistor of 31 units and the lvt PMOS
-diode XM1, then through the cascode XM2 (gate at VN) into the sink. VPS is the diode's gate and
+diode pbias XM1, then through the cascode pbias XM2 (gate at VN) into the sink. VPS is the diode's gate and
 drain. Every resistor is the same res_high_po unit (W = 0.35 um, L = 400 um), so the drop is
 31/18 of VREF/2 plus the diode, whatever the resistors' absolute value. The loop runs from the
 amplifier output through the sink gate and the sense node back to the amplifier, and VPS lies
@@ -59,21 +59,21 @@ law's, 1.65 V. Clamps referred to VN or to VSS cannot hold both ends of the wind
    * - Device
      - Size
      - Reason
-   * - XM1, diode
+   * - pbias XM1, diode
      - pfet_01v8_lvt, W 2, L 8, well on its source
      - the long channel gives 0.755 V at sf, 0 C and 0.364 V at fs, 70 C at 0.1 uA, and 16 um2
        of gate keep its mismatch small
-   * - XM2, cascode
+   * - pbias XM2, cascode
      - nfet_01v8, W 1, L 1, gate at VN
      - holds the sink's drain under VN less a threshold while VPS is near 2 V at VDDIO 3.6 V
-   * - XM3, sink
+   * - pbias XM3, sink
      - nfet_01v8_lvt, W 4, L 2
      - keeps its gate under 1.3 V with its source at VREF/2, inside the amplifier's swing at
        VDD 1.62 V
-   * - XM4, XM5, input pair
+   * - pbias XM4, XM5, input pair
      - nfet_01v8, W 4, L 2
      - 8 um2 each for a low offset, common mode at VREF/2
-   * - XM6, XM7, load
+   * - pbias XM6, XM7, load
      - pfet_01v8, W 2, L 4
      - mirror load on VDD
    * - C1
@@ -151,7 +151,7 @@ All figures are from the schematic, with the VPS load of benches/blocks/pbias_lo
      - 1.400 to 2.034 V, worst low at fs, 70 C, VDDIO 3.0 V with VDDIO alone
    * - pbias_powerup_stress (pbias_powerup)
      - at most 2.2 V
-     - 2.077 V, gate to bulk of the cascode XM2 (VN) at VDDIO 3.6 V
+     - 2.077 V, gate to bulk of the cascode pbias XM2 (VN) at VDDIO 3.6 V
 
 The power-up bench holds VDDIO alone for 1 ms, then VDDIO and VDD for 1 ms before VREF, and runs
 VDD first (alone, and with VREF) with VDDIO 1 ms later.

@@ -17,7 +17,7 @@ This failure is still open. The remaining current, at ff and 70 C, is:
 
 The shifter paths have the same cause as the pull-up cascode, so their clamps are the next candidates. The clamp on the output branch also sets the low level of PG, so a change there moves the pull-up current and must be checked against the core_slew sweep.
 
-The shifter keepers on the top nodes and on OUT (XM9, XM10, XM11) are now 8 um long. The PG low level (1.44 V) lies below VN minus one threshold, so the keeper on OUT conducted for as long as PG was low, and the top-node keepers did the same on the low side of the latch. The output-branch cascode of each shifter is regular threshold (see the power-up failure of the shifter foot). The pull-up switches are 0.6 um long and 63 um wide, which cuts their leakage at ff and 70 C from 0.50 uA to 0.25 uA a unit. The width restores the rise slew, so core_slew gives 0.721 V/ns at tt (code 4), 0.742 V/ns at ss (code 7) and 0.612 V/ns at ff (code 2), within 3% of the values before the change. The unit pull-up current at tt (core_unit deck) rose from 6.06 mA to 6.25 mA.
+The shifter keepers on the top nodes and on OUT (level_shifter XM9, XM10, XM11) are now 8 um long. The PG low level (1.44 V) lies below VN minus one threshold, so the keeper on OUT conducted for as long as PG was low, and the top-node keepers did the same on the low side of the latch. The output-branch cascode of each shifter is regular threshold (see the power-up failure of the shifter foot). The pull-up switches are 0.6 um long and 63 um wide, which cuts their leakage at ff and 70 C from 0.50 uA to 0.25 uA a unit. The width restores the rise slew, so core_slew gives 0.721 V/ns at tt (code 4), 0.742 V/ns at ss (code 7) and 0.612 V/ns at ff (code 2), within 3% of the values before the change. The unit pull-up current at tt (core_unit deck) rose from 6.06 mA to 6.25 mA.
 
 The core_idle deck at ff and 70 C now gives 3.65 uA with the pad low and 3.85 uA with it high, or 5.22 uA and 5.42 uA with the divider. The pad-high figure includes 0.2 uA through the lvt down_mid keepers (see the middle node drift failure). This failure is closed.
 

@@ -6,6 +6,6 @@ Each such node now has a small keeper that sources from a supply, never from VN 
 
 With the pad high at ff and 70 C (core_idle deck), down_mid settled at 2.21 V, so the regular keeper left the pull-down switch above 2.2 V. The down_mid keepers are now lvt PMOS devices, 0.42 um wide and 16 um long. Their length puts the level at which they start to conduct near 2.1 V, and the same deck gives 2.11 V on down_mid for 0.2 uA more supply current. A 2 um lvt keeper held the node far lower but passed several times that current.
 
-The core_stress deck at ff (code 2) now peaks at 2.19 V on the NMOS cascodes of the shifter latches (XM3), and the pull-down switches and their keepers reach 2.12 V.
+The core_stress deck at ff (code 2) now peaks at 2.19 V on the NMOS cascodes of the shifter latches (level_shifter XM3), and the pull-down switches and their keepers reach 2.12 V.
 
 Every figure in this note is from the schematic; no layout is drawn yet.

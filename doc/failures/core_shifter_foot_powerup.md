@@ -6,6 +6,6 @@ This failure is open. The likely fix is a regular-threshold NMOS cascode (bulk o
 
 With the pull-up cascode n-well moved to VDDIO, the same deck gives 2.26 V with VDD first and 2.27 V with VDDIO first, still on the output switch and foot keeper of the shifters.
 
-The cause was the foot keeper rather than the cascode alone. While VDDIO ramps, out_center follows it and charges out_foot through the drain junction of the output-branch cascode, and at 0 C only the keeper discharges the node. A regular keeper starts to conduct only near VP plus 0.7 V. The keeper on out_foot (XM14) is now an lvt PMOS, 2 um long, and the output-branch cascode (XM17) is regular threshold. The same deck now gives 2.13 V with VDD first and 2.14 V with VDDIO first at ff, and 1.98 V and 1.99 V at tt. The peak has moved to the latch switches and their foot keepers (XM4, XM12). This failure is closed.
+The cause was the foot keeper rather than the cascode alone. While VDDIO ramps, out_center follows it and charges out_foot through the drain junction of the output-branch cascode, and at 0 C only the keeper discharges the node. A regular keeper starts to conduct only near VP plus 0.7 V. The keeper on out_foot (level_shifter XM14) is now an lvt PMOS, 2 um long, and the output-branch cascode (level_shifter XM17) is regular threshold. The same deck now gives 2.13 V with VDD first and 2.14 V with VDDIO first at ff, and 1.98 V and 1.99 V at tt. The peak has moved to the latch switches and their foot keepers (level_shifter XM4, XM12). This failure is closed.
 
 Every figure in this note is from the schematic; no layout is drawn yet.

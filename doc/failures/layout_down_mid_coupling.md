@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first extraction of the drawn output stage, before the middle-node capacitors were in the schematic, gave 46 fF from PAD to each down_mid (the 40 source-drain stripe pairs of the cascode give about 31 fF of it). On every rising pad edge all seven down_mid nodes rose together, and the pull-down switches reached 2.27 V from drain to source at ff, 3.6 V, 0 C, against 2.2 V (core_stress, run made before commit 1d34de3, extracted; XM10 and XM16). The schematic reaches 2.13 V on the same bench (layout_core_stress, run made before commit 1d34de3).
+The first extraction of the drawn output stage, before the middle-node capacitors were in the schematic, gave 46 fF from PAD to each down_mid (the 40 source-drain stripe pairs of the cascode give about 31 fF of it). On every rising pad edge all seven down_mid nodes rose together, and the pull-down switches reached 2.27 V from drain to source at ff, 3.6 V, 0 C, against 2.2 V (core_stress, run made before commit 1d34de3, extracted; output_stage XM10 and XM16). The schematic reaches 2.13 V on the same bench (layout_core_stress, run made before commit 1d34de3).
 
 ## Cause
 

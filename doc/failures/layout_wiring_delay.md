@@ -46,7 +46,7 @@ All three rows are extracted. The layout as now drawn gives the following at eve
 | ss | 9.31 | 12.67 | 0.792 | 0.617 |
 | ff | 6.99 | 7.19 | 0.617 | 0.747 |
 
-On the same layout, layout_core_stress at ff gives 2.200 V (run made before commit 0e512c7, extracted, on XM7 of xshifter1), as before.
+On the same layout, layout_core_stress at ff gives 2.200 V (run made before commit 0e512c7, extracted, on level_shifter XM7 of xshifter1), as before.
 
 ## Open
 

@@ -1,6 +1,6 @@
 # Output cascode at the start of a rise at VDDIO 3.6 V
 
-At the first rise after a settled low pad, the PMOS cascode of an enabled unit (XM8 and XM14 at code 2) carries 2.35 V from drain to source at sf, 1.62 V, 3.6 V, 0 C and 2.31 V at ss (core_stress, schematic). The pad is still near ground while up_mid rises to VP plus the cascode's source-gate voltage at the edge current, and the cascode's well on VDDIO adds body effect at slow PMOS and cold. A single cascode swept alone (pad at 0.05 V, VP at 1.548 V, sf, 0 C) needs up_mid at:
+At the first rise after a settled low pad, the PMOS cascode of an enabled unit (output_stage XM8 and XM14 at code 2) carries 2.35 V from drain to source at sf, 1.62 V, 3.6 V, 0 C and 2.31 V at ss (core_stress, schematic). The pad is still near ground while up_mid rises to VP plus the cascode's source-gate voltage at the edge current, and the cascode's well on VDDIO adds body effect at slow PMOS and cold. A single cascode swept alone (pad at 0.05 V, VP at 1.548 V, sf, 0 C) needs up_mid at:
 
 | Current per unit | 0.1 mA | 0.3 mA | 1 mA | 3 mA |
 |---|---|---|---|---|
@@ -11,7 +11,7 @@ An edge needs several milliamps a unit, so the cascode as drawn cannot stay unde
 
 Each attempt below was run on the schematic (runs made before commit e6915c8), with the idle current of core_idle at ff, 1.98 V, 3.6 V, 70 C (baseline 5.23 uA pad low, 4.80 uA pad high) and core_slew at code 7 at ss and sf, 1.62 V, 3.0 V, 0 C.
 
-| Change | XM8 at sf, ss (V) | What broke |
+| Change | output_stage XM8 at sf, ss (V) | What broke |
 |---|---|---|
 | Well on up_mid | 2.200, 2.160 | pad-low idle 14.5 uA, because the VN keeper feeds the leaky cascode; off units' up_mid then rests at 1.39 V and the switch sees 2.21 V at ff and 2.26 V at fs, 70 C |
 | Well on up_mid, VN keeper 20 um long, with the two-diode clamp bias of the clamp bias note | 2.182 at sf | pad-low idle 5.97 uA, switch still 2.27 to 2.28 V at ff and fs, 70 C |

@@ -13,7 +13,10 @@ LIMITS = ("signoff/jarrah.limits.toml", "signoff/jarrah.toml")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 # the shortest bench of each block, and the whole driver
-BENCHES = ("driver", "core_stress", "det_ring", "det_stress", "det_class")
+BENCHES = ("driver", "core_stress", "pbias_window", "det_ring", "det_stress", "det_class")
+
+# rows that name a few corners but must hold at every crossing too
+EVERYWHERE = {"pbias_window"}
 
 # benches on VDD alone, which signoff refuses a VDDIO for
 VDD_ONLY = {"det_ring"}
@@ -79,7 +82,7 @@ def rows():
         with open(ROOT / path, "rb") as handle:
             table = tomllib.load(handle)
         for spec in table.get("spec", []):
-            if spec.get("samples") or spec.get("corners"):
+            if spec.get("samples") or (spec.get("corners") and spec["name"] not in EVERYWHERE):
                 continue
             bench, _, figure = spec["figure"].partition(".")
             found.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"),

@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 140 300 0 0 {name=l4 lab=VDDIO}
 T {0.6 um keeps lvt leakage low; 48 um, because the gate drive from VPS leaves the width slack and each um loads PG and leaks} 100 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 300 0 0 {name=M2 L=0.35 W=435 nf=87 mult=1 ad=63.8 as=63.8 pd=465.52 ps=465.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 270 0 0 {name=l5 lab=up_mid0}
-C {devices/lab_pin.sym} 260 330 0 0 {name=l6 lab=PAD}
+C {devices/lab_pin.sym} 260 330 0 0 {name=l6 lab=up_drain0}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l7 lab=VP}
 C {devices/lab_pin.sym} 260 300 0 0 {name=l8 lab=VDDIO}
 T {n-well on VDDIO, so the off cascode leaks little while the pad is low; widened to offset the body effect at the start of a rise} 220 375 0 0 0.15 0.15 {}
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 100 600 0 0 {name=l29 lab=PG1}
 C {devices/lab_pin.sym} 140 600 0 0 {name=l30 lab=VDDIO}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 600 0 0 {name=M8 L=0.35 W=435 nf=87 mult=1 ad=63.8 as=63.8 pd=465.52 ps=465.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 570 0 0 {name=l31 lab=up_mid1}
-C {devices/lab_pin.sym} 260 630 0 0 {name=l32 lab=PAD}
+C {devices/lab_pin.sym} 260 630 0 0 {name=l32 lab=up_drain1}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l33 lab=VP}
 C {devices/lab_pin.sym} 260 600 0 0 {name=l34 lab=VDDIO}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 600 0 0 {name=M9 L=0.15 W=200 nf=40 mult=1 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 100 900 0 0 {name=l55 lab=PG1}
 C {devices/lab_pin.sym} 140 900 0 0 {name=l56 lab=VDDIO}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 900 0 0 {name=M14 L=0.35 W=435 nf=87 mult=1 ad=63.8 as=63.8 pd=465.52 ps=465.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 870 0 0 {name=l57 lab=up_mid2}
-C {devices/lab_pin.sym} 260 930 0 0 {name=l58 lab=PAD}
+C {devices/lab_pin.sym} 260 930 0 0 {name=l58 lab=up_drain2}
 C {devices/lab_pin.sym} 220 900 0 0 {name=l59 lab=VP}
 C {devices/lab_pin.sym} 260 900 0 0 {name=l60 lab=VDDIO}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 900 0 0 {name=M15 L=0.15 W=200 nf=40 mult=1 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 100 1200 0 0 {name=l81 lab=PG2}
 C {devices/lab_pin.sym} 140 1200 0 0 {name=l82 lab=VDDIO}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1200 0 0 {name=M20 L=0.35 W=435 nf=87 mult=1 ad=63.8 as=63.8 pd=465.52 ps=465.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 1170 0 0 {name=l83 lab=up_mid3}
-C {devices/lab_pin.sym} 260 1230 0 0 {name=l84 lab=PAD}
+C {devices/lab_pin.sym} 260 1230 0 0 {name=l84 lab=up_drain3}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l85 lab=VP}
 C {devices/lab_pin.sym} 260 1200 0 0 {name=l86 lab=VDDIO}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1200 0 0 {name=M21 L=0.15 W=200 nf=40 mult=1 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 100 1500 0 0 {name=l107 lab=PG2}
 C {devices/lab_pin.sym} 140 1500 0 0 {name=l108 lab=VDDIO}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1500 0 0 {name=M26 L=0.35 W=435 nf=87 mult=1 ad=63.8 as=63.8 pd=465.52 ps=465.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 1470 0 0 {name=l109 lab=up_mid4}
-C {devices/lab_pin.sym} 260 1530 0 0 {name=l110 lab=PAD}
+C {devices/lab_pin.sym} 260 1530 0 0 {name=l110 lab=up_drain4}
 C {devices/lab_pin.sym} 220 1500 0 0 {name=l111 lab=VP}
 C {devices/lab_pin.sym} 260 1500 0 0 {name=l112 lab=VDDIO}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1500 0 0 {name=M27 L=0.15 W=200 nf=40 mult=1 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 100 1800 0 0 {name=l133 lab=PG2}
 C {devices/lab_pin.sym} 140 1800 0 0 {name=l134 lab=VDDIO}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1800 0 0 {name=M32 L=0.35 W=435 nf=87 mult=1 ad=63.8 as=63.8 pd=465.52 ps=465.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 1770 0 0 {name=l135 lab=up_mid5}
-C {devices/lab_pin.sym} 260 1830 0 0 {name=l136 lab=PAD}
+C {devices/lab_pin.sym} 260 1830 0 0 {name=l136 lab=up_drain5}
 C {devices/lab_pin.sym} 220 1800 0 0 {name=l137 lab=VP}
 C {devices/lab_pin.sym} 260 1800 0 0 {name=l138 lab=VDDIO}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1800 0 0 {name=M33 L=0.15 W=200 nf=40 mult=1 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 100 2100 0 0 {name=l159 lab=PG2}
 C {devices/lab_pin.sym} 140 2100 0 0 {name=l160 lab=VDDIO}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2100 0 0 {name=M38 L=0.35 W=435 nf=87 mult=1 ad=63.8 as=63.8 pd=465.52 ps=465.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 2070 0 0 {name=l161 lab=up_mid6}
-C {devices/lab_pin.sym} 260 2130 0 0 {name=l162 lab=PAD}
+C {devices/lab_pin.sym} 260 2130 0 0 {name=l162 lab=up_drain6}
 C {devices/lab_pin.sym} 220 2100 0 0 {name=l163 lab=VP}
 C {devices/lab_pin.sym} 260 2100 0 0 {name=l164 lab=VDDIO}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2100 0 0 {name=M39 L=0.15 W=200 nf=40 mult=1 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -260,6 +260,35 @@ C {devices/lab_pin.sym} 740 2100 0 0 {name=l180 lab=down_mid6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2100 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 2070 0 0 {name=l181 lab=down_mid6}
 C {devices/lab_pin.sym} 840 2130 0 0 {name=l182 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 300 0 0 {name=R1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 270 0 0 {name=l191 lab=PAD}
+C {devices/lab_pin.sym} 960 330 0 0 {name=l192 lab=up_drain0}
+C {devices/lab_pin.sym} 940 300 0 0 {name=l193 lab=VSS}
+T {about 100 Ohm, so the cascode drain sits I R above the pad while the pad is still low at the start of a rise; 5.73 um wide for the unit current} 940 345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 960 600 0 0 {name=R2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 570 0 0 {name=l194 lab=PAD}
+C {devices/lab_pin.sym} 960 630 0 0 {name=l195 lab=up_drain1}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l196 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 900 0 0 {name=R3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 870 0 0 {name=l197 lab=PAD}
+C {devices/lab_pin.sym} 960 930 0 0 {name=l198 lab=up_drain2}
+C {devices/lab_pin.sym} 940 900 0 0 {name=l199 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 1200 0 0 {name=R4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 1170 0 0 {name=l200 lab=PAD}
+C {devices/lab_pin.sym} 960 1230 0 0 {name=l201 lab=up_drain3}
+C {devices/lab_pin.sym} 940 1200 0 0 {name=l202 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 1500 0 0 {name=R5 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 1470 0 0 {name=l203 lab=PAD}
+C {devices/lab_pin.sym} 960 1530 0 0 {name=l204 lab=up_drain4}
+C {devices/lab_pin.sym} 940 1500 0 0 {name=l205 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 1800 0 0 {name=R6 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 1770 0 0 {name=l206 lab=PAD}
+C {devices/lab_pin.sym} 960 1830 0 0 {name=l207 lab=up_drain5}
+C {devices/lab_pin.sym} 940 1800 0 0 {name=l208 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 2100 0 0 {name=R7 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 2070 0 0 {name=l209 lab=PAD}
+C {devices/lab_pin.sym} 960 2130 0 0 {name=l210 lab=up_drain6}
+C {devices/lab_pin.sym} 940 2100 0 0 {name=l211 lab=VSS}
 T {part of the tap decoupling next to the cascode gates, split to VDDIO and VSS in the tap ratio so the taps still follow VDDIO} 0 2310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 2400 0 0 {name=C8 model=cap_mim_m3_1 W=20 L=20 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2370 0 0 {name=l183 lab=VDDIO}

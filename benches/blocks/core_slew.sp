@@ -102,17 +102,29 @@ let bbm_rise = (up_on - down_off)*1e9
 echo "bbm_fall = $&bbm_fall"
 echo "bbm_rise = $&bbm_rise"
 
+* pull-up gate at mid-swing to pad at 50%, from the lowest pg
+let pg_low = min(v(xcore.pg0), min(v(xcore.pg1), v(xcore.pg2)))
+meas tran pg_floor min pg_low from=4n to=30n
+let pg_half = 0.5*(io + pg_floor)
+meas tran pg_mid when pg_low=$&pg_half fall=1 from=4n
+let pg_to_pad_rise = (pad_rise - pg_mid)*1e9
+echo "pg_to_pad_rise = $&pg_to_pad_rise"
+
 * supply current rate over 100 ps, on a 5 ps grid
 let io_current = -vvddio#branch
 let vss_current = vvss#branch
-linearize io_current vss_current
+let pullup_current = up
+linearize io_current vss_current pullup_current
 let n = length(io_current)
 let io_step = io_current[20,n-1] - io_current[0,n-21]
 let vss_step = vss_current[20,n-1] - vss_current[0,n-21]
+let pullup_step = pullup_current[20,n-1] - pullup_current[0,n-21]
 let didt_vddio = vecmax(abs(io_step))/100e-12*1e-6
 let didt_vss = vecmax(abs(vss_step))/100e-12*1e-6
+let didt_pullup = vecmax(pullup_step)/100e-12*1e-6
 echo "didt_vddio = $&didt_vddio"
 echo "didt_vss = $&didt_vss"
+echo "didt_pullup = $&didt_pullup"
 .endc
 
 .end

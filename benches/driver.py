@@ -95,7 +95,9 @@ def figures(waves, vdd, vddio):
 def stack_currents(waves, folder):
     """Summed magnitudes of the pull-up and the pull-down switches' drain currents."""
     deck, extra = run_files(folder)
-    pull_up, pull_down = output_switches(flatten(deck, extra), "pad")
+    resistors = []
+    devices = flatten(deck, extra, resistors)
+    pull_up, pull_down = output_switches(devices, "pad", resistors)
     if not pull_up or not pull_down:
         raise MeasurementError("no output stacks found on pad")
     total = []

@@ -373,7 +373,7 @@ proc wire {d drain gate source body side wide} {
 
 # rows
 
-set row_gap {sub,sub 0.4 sub,pw 0.6 pw,sub 0.6 pw,pw 1.4 sub,iso 0.6 iso,sub 0.6 pw,iso 4.2 iso,pw 4.2 iso,iso -0.8}
+set row_gap {sub,sub 0.4 sub,pw 0.6 pw,sub 0.6 pw,pw 1.4 sub,iso 0.6 iso,sub 0.6 pw,iso 4.2 iso,pw 4.2 iso,iso -0.8 pw,res 1.5 res,iso 1.5}
 
 proc kind {model body} {
     if {[string match p* $model]} { return pw }
@@ -395,6 +395,13 @@ proc row {devices y side {wide {}}} {
             set left [expr {max($left, $deep_end + [um 4.6])}]
         } elseif {$k eq "iso" && $previous ne "iso"} {
             set left [expr {max($left, $well_end + [um 4.2], $deep_end + [um 6.0])}]
+        }
+        if {$k eq "res"} {
+            set d [resistor $name $model $length $left $y $side $drain $source]
+            dict set placed $name [list [expr {[dict get $d x] - [dict get $d half_x]}] [expr {[dict get $d x] + [dict get $d half_x]}]]
+            set cursor [expr {[dict get $d x] + [dict get $d half_x]}]
+            set previous $k
+            continue
         }
         set d [device $name $model $width $length $fingers [expr {$left + $margin}] $y]
         dict set placed $name [list [expr {[dict get $d x] - [dict get $d half_x]}] [expr {[dict get $d x] + [dict get $d half_x]}]]
@@ -463,6 +470,32 @@ proc capacitor {name w l left y side top bottom} {
     return [expr {$x + $half_x}]
 }
 
+# a poly resistor standing in the row, each contact strapped up on metal2 beside the other's
+proc resistor {name model length left y side top bottom} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name l $length guard 0
+    select cell $name
+    set def [instance list celldef]
+    lassign [box values] x1 y1 x2 y2
+    set half_x [expr {($x2 - $x1) / 2}]
+    set half_y [expr {($y2 - $y1) / 2}]
+    move to $left [expr {$y - $half_y}]
+    select clear
+    set x [expr {$left + $half_x}]
+    foreach r [dict get [shapes_of $def] viali] {
+        lassign $r a b c d
+        set contact([expr {$b > 0 ? "upper" : "lower"}]) [expr {$y + ($b + $d) / 2}]
+    }
+    set near [expr {$side > 0 ? "upper" : "lower"}]
+    set far [expr {$side > 0 ? "lower" : "upper"}]
+    set offset [expr {$half_x / 2}]
+    via1_pad [expr {$x - $offset}] $contact($near)
+    strap $top m2 [expr {$x - $offset}] [expr {$x - $offset}] $contact($near) $side
+    via1_pad [expr {$x + $offset}] $contact($far)
+    strap $bottom m2 [expr {$x + $offset}] [expr {$x + $offset}] $contact($far) $side
+    return [dict create x $x half_x $half_x]
+}
+
 # schematic devices, {name model W L nf drain gate source body}, with nets named as signoff flattens them
 
 proc output_unit {k bit} {
@@ -471,7 +504,8 @@ proc output_unit {k bit} {
     return [list \
         [list xoutput_XM5_$k nfet_01v8 0.42 1 1 VDDIO VN $up $up] \
         [list xoutput_XM1_$k pfet_01v8_lvt 48 0.6 12 $up PG$bit VDDIO VDDIO] \
-        [list xoutput_XM2_$k pfet_01v8_lvt 435 0.35 87 PAD VP $up VDDIO] \
+        [list xoutput_XM2_$k pfet_01v8_lvt 435 0.35 87 xoutput_up_drain$k VP $up VDDIO] \
+        [list xoutput_XR_$k res_high_po_5p73 5.73 0.6 1 PAD - xoutput_up_drain$k VSS res] \
         [list xoutput_XM3_$k nfet_01v8_lvt 200 0.15 40 PAD VN $down $down] \
         [list xoutput_XM4_$k nfet_01v8 10 0.15 2 $down NG$bit VSS VSS] \
         [list xoutput_XM6_$k pfet_01v8_lvt 0.42 16 1 VSS VP $down $down]]
@@ -646,6 +680,8 @@ for {set k 0} {$k < 7} {incr k} {
     bus xoutput_up_mid$k [expr {$y + [um 1]}] [um 2]
     bus xoutput_down_mid$k [expr {$y + [um 1]}] [um 2]
 }
+set y [expr {$y + [um 3]}]
+for {set k 0} {$k < 7} {incr k} { bus xoutput_up_drain$k [expr {$y + [um 1]}] [um 2] }
 set y [expr {$y + [um 3]}]
 foreach {net width} {PAD 12 VSS 12 VDDIO 12} {
     bus $net [expr {$y + [um $width] / 2}] [um $width]

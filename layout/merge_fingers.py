@@ -3,7 +3,7 @@
 Magic writes one device a finger, which would triple the driver bench's run time. Parallel
 fingers of one model, length and set of nets become one device with the widths, junction areas
 and perimeters summed and nf set to their count; like MIM capacitors in parallel become one
-with m set to their count. Dummies (drain, gate and source on one net) are dropped. Every
+with m set to their count, and poly resistors pass as they are. Dummies (drain, gate and source on one net) are dropped. Every
 wiring capacitance that Magic found is kept as it is.
 """
 
@@ -25,6 +25,13 @@ def logical_lines(path):
         elif line.strip() and not line.startswith("*"):
             lines.append(line.strip())
     return lines
+
+
+def terminals(line):
+    """Nets of a kit device: two for a MIM capacitor, three for a poly resistor, four for a transistor."""
+    if "cap_mim" in line:
+        return 2
+    return 3 if "__res_" in line else 4
 
 
 def number(text):
@@ -49,7 +56,7 @@ def read_layout(path, top):
         if not inside:
             continue
         if keyword.startswith("x"):
-            count = 2 if "cap_mim" in line else 4
+            count = terminals(line)
             values = dict(word.split("=", 1) for word in words[count + 2:])
             devices.append({"nets": words[1:count + 1], "model": words[count + 1],
                             **{key.lower(): number(value) for key, value in values.items()}})
@@ -82,7 +89,7 @@ def schematic_names(path, top):
         for inner in cells[cell]["lines"]:
             if not inner[0].lower().startswith("x"):
                 continue
-            count = 2 if "cap_mim" in " ".join(inner) else 4
+            count = terminals(" ".join(inner))
             flat = [ports.get(net, f"{words[0]}_{net}") for net in inner[1:count + 1]]
             values = {key.lower(): value for key, value in (word.split("=", 1) for word in inner[count + 2:] if "=" in word)}
             names[key_of(flat, inner[count + 1], number(values["l"]), number(values.get("w", "0")))].append(f"{words[0]}_{inner[0]}")
@@ -90,7 +97,10 @@ def schematic_names(path, top):
 
 
 def key_of(nets, model, length, width=0.0):
-    """Fingers in parallel share a key; a capacitor keeps its plates in order and its size."""
+    """Fingers in parallel share a key; a capacitor keeps its plates in order and its size, and a
+    resistor's ends may come in either order."""
+    if len(nets) == 3:
+        return (model.lower(), round(length, 4), frozenset(net.lower() for net in nets[:2]), nets[2].lower())
     if len(nets) == 2:
         return (model.lower(), round(length, 4), round(width, 4), *(net.lower() for net in nets))
     drain, gate, source, body = (net.lower() for net in nets)
@@ -125,6 +135,10 @@ def main(argv=None):
         first = fingers[0]
         total = {field: sum(one.get(field, 0.0) for one in fingers) for field in SUMMED}
         name = "X" + names.get(key, f"m{n}")
+        if len(first["nets"]) == 3:
+            lines += [f"{name if index == 0 else f'{name}_{index}'} {' '.join(one['nets'])} {one['model']} l={one['l']:.6g}"
+                      for index, one in enumerate(fingers)]
+            continue
         if len(first["nets"]) == 2:
             lines.append(f"{name} {' '.join(first['nets'])} {first['model']} w={first['w']:.6g} l={first['l']:.6g} m={len(fingers)}")
             continue

@@ -10,14 +10,15 @@ def save_nodes(deck, extra_files=(), extra_nodes=(), currents_on=None):
     With currents_on naming a pad node, the drain currents of the output stacks'
     switches on it come last, as @m...[id] probes.
     """
-    devices = flatten(deck, extra_files)
+    resistors = []
+    devices = flatten(deck, extra_files, resistors)
     nodes = needed_nodes(devices)
     for node in extra_nodes:
         node = node.lower()
         if node not in nodes and node not in ("0", "gnd"):
             nodes.append(node)
     if currents_on is not None:
-        pull_up, pull_down = output_switches(devices, currents_on.lower())
+        pull_up, pull_down = output_switches(devices, currents_on.lower(), resistors)
         if not pull_up or not pull_down:
             raise NetlistError(f"no pull-up and pull-down stacks on {currents_on}")
         nodes += [current_probe(device) for device in pull_up + pull_down]

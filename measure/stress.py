@@ -305,11 +305,12 @@ def _lookup(scope, name):
     return None
 
 
-def flatten(deck, extra_files=()):
+def flatten(deck, extra_files=(), resistors=None):
     """Every kit transistor under the deck's top level, with nodes named as ngspice names them.
 
     The first line of deck is its title. extra_files are plain netlists (such as
     the cells.spice of a run folder) that are read after it, unless it includes them.
+    A list given as resistors receives each kit poly resistor as (name, end, end).
     """
     top, globals_ = _parse(deck, extra_files)
     devices = []
@@ -335,6 +336,8 @@ def flatten(deck, extra_files=()):
                 devices.append(Device(full_name, model, *nodes, cell=cell))
                 continue
             if model.startswith(KIT_PREFIX):
+                if resistors is not None and "__res_" in model and len(nodes) >= 2:
+                    resistors.append((full_name, nodes[0], nodes[1]))
                 continue
             definition = _lookup(scope, model)
             if definition is None:
@@ -445,28 +448,34 @@ if __name__ == "__main__":
     sys.exit(main())
 
 
-def output_switches(devices, pad):
+def output_switches(devices, pad, resistors=()):
     """Switched devices of the stacks on pad, as (pull-up, pull-down) lists.
 
-    A cascode has a channel terminal on pad; its switch is a device of the same
-    type whose channel meets the cascode's other terminal, away from pad. Keepers
-    on the middle node are of the other type and are left out.
+    A cascode has a channel terminal on pad, or on a node that a resistor of resistors
+    joins to pad; its switch is a device of the same type whose channel meets the
+    cascode's other terminal, away from pad. Keepers on the middle node are of the
+    other type and are left out.
     """
     def kind(device):
         return "p" if "pfet" in device.model else "n"
 
+    outputs = {pad}
+    for _, first, second in resistors:
+        if pad in (first, second):
+            outputs.add(second if first == pad else first)
     pull_up, pull_down = [], []
     for cascode in devices:
-        if pad not in (cascode.drain, cascode.source):
+        ends = (cascode.drain, cascode.source)
+        if not outputs.intersection(ends):
             continue
-        middle = cascode.source if cascode.drain == pad else cascode.drain
-        if middle == "0":
+        middle = cascode.source if cascode.drain in outputs else cascode.drain
+        if middle == "0" or middle in outputs:
             continue
         for device in devices:
             if device is cascode or kind(device) != kind(cascode):
                 continue
             side = pull_up if kind(device) == "p" else pull_down
-            if (middle in (device.drain, device.source) and pad not in (device.drain, device.source)
+            if (middle in (device.drain, device.source) and not outputs.intersection((device.drain, device.source))
                     and device not in side):
                 side.append(device)
     return pull_up, pull_down

@@ -116,6 +116,16 @@ def test_output_switches_leave_keepers_out():
     assert output_switches(flatten(CASES / "stacks.sp"), "other") == ([], [])
 
 
+def test_output_switches_through_a_drain_resistor():
+    resistors = []
+    devices = flatten(CASES / "stacks_resistor.sp", resistors=resistors)
+    assert resistors == [("xa.xr1", "xa.up_drain", "pad"), ("xb.xr1", "xb.up_drain", "pad")]
+    pull_up, pull_down = output_switches(devices, "pad", resistors)
+    assert [device.name for device in pull_up] == ["xa.xm1", "xb.xm1"]
+    assert [device.name for device in pull_down] == ["xa.xm4", "xb.xm4"]
+    assert output_switches(devices, "pad") == ([], pull_down)
+
+
 def test_root_include_and_dollar_comment(tmp_path, monkeypatch):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "pair.spice").write_text(

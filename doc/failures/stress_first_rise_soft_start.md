@@ -21,14 +21,25 @@ Each cascode was given its own n-well, pulled to up_mid by an lvt PMOS gated by 
 
 ## Drain resistor
 
-A res_high_po resistor, 5.73 um wide and 0.5 um long (about 100 Ohm), now sits between each cascode drain (up_drain) and the pad. While the pad is still low the unit current's drop across it is taken from the cascode's drain-source voltage, and the fall path does not pass through it. up_mid less PAD is shared between the cascode and the resistor, so the table gives both.
+A res_high_po_5p73 resistor, 0.6 um long (about 107 Ohm), now sits between each cascode drain (up_drain) and the pad. While the pad is still low, the unit current's drop across it is taken from the cascode's drain-source voltage. The fall path does not pass through it. up_mid less PAD is shared between the cascode and the resistor, so the table gives both. The kit's generator draws the resistor 0.5 um long with a sliver that fails the high-resistance poly width rule, so 0.6 um is the shortest clean length.
 
 | core_stress, code 2, schematic | sf, 1.62 V, 3.6 V, 0 C | ss, 1.62 V, 3.6 V, 0 C | ff, 1.98 V, 3.6 V, 70 C | fs, 1.62 V, 3.6 V, 70 C |
 |---|---|---|---|---|
 | cascode drain-source, before | 2.348 V | 2.307 V | 2.054 V | 2.003 V |
-| cascode drain-source, after | 2.236 V | 2.191 V | 1.909 V | 1.858 V |
-| up_mid less PAD, after | 2.359 V | 2.320 V | 2.066 V | 2.017 V |
+| cascode drain-source, after | 2.235 V | 2.190 V | 1.906 V | 1.855 V |
+| up_mid less PAD, after | 2.360 V | 2.321 V | 2.067 V | 2.018 V |
 
-At code 7, core_first_rise gives 2.243 V at sf and 2.197 V at ss (1.62 V, 3.6 V, 0 C, schematic). core_slew gives 8 to 9% less rise slew at codes 2, 4 and 7 at tt (1.8 V, 3.3 V, 25 C) and at sf (1.62 V, 3.6 V, 0 C), 0.03 to 0.05 ns more rise delay, and 1 to 4% less fall slew, so the code table must be refitted to the new sweep. VN and VP move as before on core_stress (42.8 and 43.2 mV at sf).
+At code 7, core_first_rise gives 2.241 V on the cascode at sf and 2.195 V at ss (1.62 V, 3.6 V, 0 C, schematic), against 2.339 V at sf before. core_slew gives 8 to 10% less rise slew at codes 2, 4 and 7 at tt (1.8 V, 3.3 V, 25 C) and at sf (1.62 V, 3.6 V, 0 C), 0.03 to 0.05 ns more rise delay, and 1 to 4% less fall slew, so the code table must be refitted to the new sweep. VN and VP move as before on core_stress (42.8 and 43.2 mV at sf).
 
-This failure is still open. The cascode is 36 mV over the 2.2 V limit at sf, 0 C, 3.6 V, and the pull-up current still rises at 24 mA/ns at tt, code 4, and 46 mA/ns at code 7 (core_slew, didt_pullup). Every figure in this note is from the schematic, and the drawn core does not hold the resistors yet.
+| core_slew, schematic | Code | Rise slew before | after | PG to pad at 50% before | after | Pull-up current rate |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 3.3 V, 25 C | 2 | 0.321 V/ns | 0.289 V/ns | 5.17 ns | 5.22 ns | 17.1 mA/ns |
+| | 4 | 0.602 V/ns | 0.550 V/ns | 2.99 ns | 3.02 ns | 24.3 mA/ns |
+| | 7 | 1.090 V/ns | 0.990 V/ns | 1.81 ns | 1.84 ns | 45.9 mA/ns |
+| sf, 1.62 V, 3.6 V, 0 C | 2 | 0.341 V/ns | 0.311 V/ns | 5.36 ns | 5.41 ns | 16.2 mA/ns |
+| | 4 | 0.659 V/ns | 0.606 V/ns | 3.03 ns | 3.06 ns | 23.5 mA/ns |
+| | 7 | 1.188 V/ns | 1.083 V/ns | 1.87 ns | 1.89 ns | 44.1 mA/ns |
+
+The pull-up current rate (didt_pullup) is the same before and after. The drawn core holds the seven resistors beside the cascodes, and on the extracted core core_stress gives 2.236 V on XM8 and XM14 at sf, 1.62 V, 3.6 V, 0 C (up_mid less PAD 2.354 V). The driver bench on the extracted core at tt calibrates to codes 4 and 5 and gives 0.639 V/ns rise slew, 0.684 V/ns fall slew, 5.79 ns rise and 6.01 ns fall delay, and a VDDIO current rate of 24.2 mA/ns at the rising edges.
+
+This failure is still open. The cascode is 35 mV over the 2.2 V limit at sf, 0 C, 3.6 V, and the pull-up current still rises at about twice the rate of the kit's GPIO at code 7. Figures not marked as extracted are from the schematic.

@@ -3,7 +3,8 @@
 Magic writes one device a finger, which would triple the driver bench's run time. Parallel
 fingers of one model, length and set of nets become one device with the widths, junction areas
 and perimeters summed and nf set to their count; like MIM capacitors in parallel become one
-with m set to their count. Dummies (drain, gate and source on one net) are dropped. Every
+with m set to their count, and poly resistors pass as they are. Dummies (drain, gate and source
+on one net) are dropped. Every
 wiring capacitance that Magic found is kept as it is.
 """
 

@@ -18,7 +18,7 @@ jarrah-drive power-up: 10 us supply ramps in either order, each one-supply state
 .param vddio_start={vddio_first ? 1u : second}
 .param vdd_start={vddio_first ? second : 1u}
 .param vref_on={vref_absent ? second + 10u + hold : vdd_start}
-.param stop={vref_on + 40u}
+.param stop={max(second, vref_on) + 40u}
 
 * ramps; clock and data stay low, reset is held
 vdd vdd 0 pwl(0 0 {vdd_start} 0 {vdd_start + 10u} {vdd})

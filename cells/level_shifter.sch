@@ -10,12 +10,12 @@ C {devices/opin.sym} -300 -340 0 0 {name=p2 lab=OUT}
 C {devices/opin.sym} -300 -325 0 0 {name=p9 lab=OFF}
 C {devices/ipin.sym} -300 -310 0 0 {name=p3 lab=VN}
 C {devices/ipin.sym} -300 -280 0 0 {name=p4 lab=VP}
-C {devices/iopin.sym} -300 -250 0 0 {name=p5 lab=VPS}
+C {devices/ipin.sym} -300 -250 0 0 {name=p5 lab=VPS}
 C {devices/iopin.sym} -300 -220 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -300 -190 0 0 {name=p7 lab=VDDIO}
 C {devices/iopin.sym} -300 -160 0 0 {name=p8 lab=VSS}
 T {latch with lvt pmos clamps at VPS over nmos cascodes at VN} 0 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 300 0 0 {name=M1 L=0.15 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 120 300 0 0 {name=M1 L=0.15 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 270 0 0 {name=l1 lab=VDDIO}
 C {devices/lab_pin.sym} 140 330 0 0 {name=l2 lab=top_a}
 C {devices/lab_pin.sym} 100 300 0 0 {name=l3 lab=top_b}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 220 300 0 0 {name=l7 lab=VPS}
 C {devices/lab_pin.sym} 260 300 0 0 {name=l8 lab=top_a}
 T {clamp holds the top node at VPS plus a threshold} 220 375 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 300 0 0 {name=M3 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 270 0 0 {name=l9 lab=center_a}
+C {devices/lab_pin.sym} 380 270 0 0 {name=l9 lab=cascode_a}
 C {devices/lab_pin.sym} 380 330 0 0 {name=l10 lab=foot_a}
 C {devices/lab_pin.sym} 340 300 0 0 {name=l11 lab=VN}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l12 lab=foot_a}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 500 270 0 0 {name=l13 lab=foot_a}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 460 300 0 0 {name=l15 lab=IN}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M5 L=0.15 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M5 L=0.15 W=4.8 nf=1 mult=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l17 lab=VDDIO}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l18 lab=top_b}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l19 lab=top_a}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 740 330 0 0 {name=l22 lab=center_b}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l23 lab=VPS}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l24 lab=top_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 300 0 0 {name=M7 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 270 0 0 {name=l25 lab=center_b}
+C {devices/lab_pin.sym} 860 270 0 0 {name=l25 lab=cascode_b}
 C {devices/lab_pin.sym} 860 330 0 0 {name=l26 lab=foot_b}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l27 lab=VN}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l28 lab=foot_b}
@@ -70,13 +70,13 @@ C {devices/lab_pin.sym} 1220 330 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l39 lab=foot_b}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l40 lab=VSS}
 T {keepers hold each top node above VN less a threshold and each foot below VP plus a threshold against cascode leakage} 0 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 600 0 0 {name=M9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 600 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 570 0 0 {name=l41 lab=VDDIO}
 C {devices/lab_pin.sym} 140 630 0 0 {name=l42 lab=top_a}
 C {devices/lab_pin.sym} 100 600 0 0 {name=l43 lab=VN}
 C {devices/lab_pin.sym} 140 600 0 0 {name=l44 lab=top_a}
-T {short enough to catch the top node on a fast edge, off while the side is on} 100 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1/0.5 um, so a top node that an edge kick takes under its clamp is caught at VN less a threshold; off while the side is on} 100 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 570 0 0 {name=l45 lab=VDDIO}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l46 lab=top_b}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l47 lab=VN}
@@ -117,12 +117,12 @@ C {devices/lab_pin.sym} 220 900 0 0 {name=l71 lab=VPS}
 C {devices/lab_pin.sym} 260 900 0 0 {name=l72 lab=OUT}
 T {stops OUT at VPS plus a threshold; wide, so it carries the switch current while OUT is still high} 220 975 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 900 0 0 {name=M17 L=0.15 W=200 nf=40 mult=1 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 870 0 0 {name=l73 lab=out_center}
+C {devices/lab_pin.sym} 380 870 0 0 {name=l73 lab=out_cascode}
 C {devices/lab_pin.sym} 380 930 0 0 {name=l74 lab=out_foot}
 C {devices/lab_pin.sym} 340 900 0 0 {name=l75 lab=VN}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l76 lab=out_foot}
 T {lvt in deep n-well, bulk on source, so its drain-source stays under 2.15 V as out_foot falls} 340 945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 900 0 0 {name=M18 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 900 0 0 {name=M18 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 870 0 0 {name=l77 lab=out_foot}
 C {devices/lab_pin.sym} 500 930 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 460 900 0 0 {name=l79 lab=IN}
@@ -143,123 +143,9 @@ C {devices/lab_pin.sym} 380 1170 0 0 {name=l89 lab=foot_b}
 C {devices/lab_pin.sym} 380 1230 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 340 1200 0 0 {name=l91 lab=vdd_missing}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l92 lab=VSS}
-T {VPS: four lvt diodes from VDDIO over a long pmos load; the three shifters share the node, so each carries a third of the current} 0 1410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 1500 0 0 {name=M22 L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 140 1470 0 0 {name=l93 lab=VDDIO}
-C {devices/lab_pin.sym} 140 1530 0 0 {name=l94 lab=vps_diode1}
-C {devices/lab_pin.sym} 100 1500 0 0 {name=l95 lab=vps_diode1}
-C {devices/lab_pin.sym} 140 1500 0 0 {name=l96 lab=VDDIO}
-T {own n-well on source; 3 um long sets the drop near 2 V at a few tens of nA} 100 1560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1500 0 0 {name=M23 L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 260 1470 0 0 {name=l97 lab=vps_diode1}
-C {devices/lab_pin.sym} 260 1530 0 0 {name=l98 lab=vps_diode2}
-C {devices/lab_pin.sym} 220 1500 0 0 {name=l99 lab=vps_diode2}
-C {devices/lab_pin.sym} 260 1500 0 0 {name=l100 lab=vps_diode1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 1500 0 0 {name=M24 L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 1470 0 0 {name=l101 lab=vps_diode2}
-C {devices/lab_pin.sym} 380 1530 0 0 {name=l102 lab=vps_diode3}
-C {devices/lab_pin.sym} 340 1500 0 0 {name=l103 lab=vps_diode3}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l104 lab=vps_diode2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1500 0 0 {name=M25 L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 500 1470 0 0 {name=l105 lab=vps_diode3}
-C {devices/lab_pin.sym} 500 1530 0 0 {name=l106 lab=VPS}
-C {devices/lab_pin.sym} 460 1500 0 0 {name=l107 lab=VPS}
-C {devices/lab_pin.sym} 500 1500 0 0 {name=l108 lab=vps_diode3}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=M26 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1470 0 0 {name=l109 lab=VPS}
-C {devices/lab_pin.sym} 620 1530 0 0 {name=l110 lab=vps_load1}
-C {devices/lab_pin.sym} 580 1500 0 0 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 620 1500 0 0 {name=l112 lab=VPS}
-T {series load, about 50 nA a shifter at ff, 70 C} 580 1575 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1500 0 0 {name=M27 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1470 0 0 {name=l113 lab=vps_load1}
-C {devices/lab_pin.sym} 740 1530 0 0 {name=l114 lab=vps_load2}
-C {devices/lab_pin.sym} 700 1500 0 0 {name=l115 lab=VSS}
-C {devices/lab_pin.sym} 740 1500 0 0 {name=l116 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1500 0 0 {name=M28 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 1470 0 0 {name=l117 lab=vps_load2}
-C {devices/lab_pin.sym} 860 1530 0 0 {name=l118 lab=vps_load3}
-C {devices/lab_pin.sym} 820 1500 0 0 {name=l119 lab=VSS}
-C {devices/lab_pin.sym} 860 1500 0 0 {name=l120 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1500 0 0 {name=M29 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1470 0 0 {name=l121 lab=vps_load3}
-C {devices/lab_pin.sym} 980 1530 0 0 {name=l122 lab=vps_load4}
-C {devices/lab_pin.sym} 940 1500 0 0 {name=l123 lab=VSS}
-C {devices/lab_pin.sym} 980 1500 0 0 {name=l124 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1500 0 0 {name=M30 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1470 0 0 {name=l125 lab=vps_load4}
-C {devices/lab_pin.sym} 1100 1530 0 0 {name=l126 lab=vps_load5}
-C {devices/lab_pin.sym} 1060 1500 0 0 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 1100 1500 0 0 {name=l128 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=M31 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1470 0 0 {name=l129 lab=vps_load5}
-C {devices/lab_pin.sym} 1220 1530 0 0 {name=l130 lab=vps_load6}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l131 lab=VSS}
-C {devices/lab_pin.sym} 1220 1500 0 0 {name=l132 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1500 0 0 {name=M32 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1340 1470 0 0 {name=l133 lab=vps_load6}
-C {devices/lab_pin.sym} 1340 1530 0 0 {name=l134 lab=vps_load7}
-C {devices/lab_pin.sym} 1300 1500 0 0 {name=l135 lab=VSS}
-C {devices/lab_pin.sym} 1340 1500 0 0 {name=l136 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1500 0 0 {name=M33 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 1470 0 0 {name=l137 lab=vps_load7}
-C {devices/lab_pin.sym} 1460 1530 0 0 {name=l138 lab=vps_load8}
-C {devices/lab_pin.sym} 1420 1500 0 0 {name=l139 lab=VSS}
-C {devices/lab_pin.sym} 1460 1500 0 0 {name=l140 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1500 0 0 {name=M34 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1470 0 0 {name=l141 lab=vps_load8}
-C {devices/lab_pin.sym} 1580 1530 0 0 {name=l142 lab=vps_load9}
-C {devices/lab_pin.sym} 1540 1500 0 0 {name=l143 lab=VSS}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l144 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1500 0 0 {name=M35 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1470 0 0 {name=l145 lab=vps_load9}
-C {devices/lab_pin.sym} 1700 1530 0 0 {name=l146 lab=vps_load10}
-C {devices/lab_pin.sym} 1660 1500 0 0 {name=l147 lab=VSS}
-C {devices/lab_pin.sym} 1700 1500 0 0 {name=l148 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 120 1800 0 0 {name=M36 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 140 1770 0 0 {name=l149 lab=vps_load10}
-C {devices/lab_pin.sym} 140 1830 0 0 {name=l150 lab=vps_load11}
-C {devices/lab_pin.sym} 100 1800 0 0 {name=l151 lab=VSS}
-C {devices/lab_pin.sym} 140 1800 0 0 {name=l152 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1800 0 0 {name=M37 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 1770 0 0 {name=l153 lab=vps_load11}
-C {devices/lab_pin.sym} 260 1830 0 0 {name=l154 lab=vps_load12}
-C {devices/lab_pin.sym} 220 1800 0 0 {name=l155 lab=VSS}
-C {devices/lab_pin.sym} 260 1800 0 0 {name=l156 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1800 0 0 {name=M38 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1770 0 0 {name=l157 lab=vps_load12}
-C {devices/lab_pin.sym} 380 1830 0 0 {name=l158 lab=vps_load13}
-C {devices/lab_pin.sym} 340 1800 0 0 {name=l159 lab=VSS}
-C {devices/lab_pin.sym} 380 1800 0 0 {name=l160 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1800 0 0 {name=M39 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1770 0 0 {name=l161 lab=vps_load13}
-C {devices/lab_pin.sym} 500 1830 0 0 {name=l162 lab=vps_load14}
-C {devices/lab_pin.sym} 460 1800 0 0 {name=l163 lab=VSS}
-C {devices/lab_pin.sym} 500 1800 0 0 {name=l164 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=M40 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1770 0 0 {name=l165 lab=vps_load14}
-C {devices/lab_pin.sym} 620 1830 0 0 {name=l166 lab=vps_load15}
-C {devices/lab_pin.sym} 580 1800 0 0 {name=l167 lab=VSS}
-C {devices/lab_pin.sym} 620 1800 0 0 {name=l168 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1800 0 0 {name=M41 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1770 0 0 {name=l169 lab=vps_load15}
-C {devices/lab_pin.sym} 740 1830 0 0 {name=l170 lab=vps_load16}
-C {devices/lab_pin.sym} 700 1800 0 0 {name=l171 lab=VSS}
-C {devices/lab_pin.sym} 740 1800 0 0 {name=l172 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1800 0 0 {name=M42 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 1770 0 0 {name=l173 lab=vps_load16}
-C {devices/lab_pin.sym} 860 1830 0 0 {name=l174 lab=vps_load17}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l175 lab=VSS}
-C {devices/lab_pin.sym} 860 1800 0 0 {name=l176 lab=VPS}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1800 0 0 {name=M43 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1770 0 0 {name=l177 lab=vps_load17}
-C {devices/lab_pin.sym} 980 1830 0 0 {name=l178 lab=VSS}
-C {devices/lab_pin.sym} 940 1800 0 0 {name=l179 lab=VSS}
-C {devices/lab_pin.sym} 980 1800 0 0 {name=l180 lab=VPS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 2100 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2070 0 0 {name=l181 lab=VDDIO}
 C {devices/lab_pin.sym} 120 2130 0 0 {name=l182 lab=VPS}
-T {3:4 split to VDDIO and VSS starts VPS near 0.43 VDDIO on a ramp; the diodes and the load then settle it} 100 2145 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 2100 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 2070 0 0 {name=l183 lab=VDDIO}
 C {devices/lab_pin.sym} 240 2130 0 0 {name=l184 lab=VPS}
@@ -279,30 +165,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2100 0 0 {name=C7 model=cap_mim_m3_1 W=20 
 C {devices/lab_pin.sym} 840 2070 0 0 {name=l193 lab=VPS}
 C {devices/lab_pin.sym} 840 2130 0 0 {name=l194 lab=VSS}
 T {release sense: OFF rises once PG is within about a threshold of VDDIO, so the pull-down waits for the pull-up itself} 0 2310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 2400 0 0 {name=M46 L=0.6 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 2400 0 0 {name=M46 L=0.6 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 140 2370 0 0 {name=l195 lab=VDDIO}
 C {devices/lab_pin.sym} 140 2430 0 0 {name=l196 lab=sense_top}
 C {devices/lab_pin.sym} 100 2400 0 0 {name=l197 lab=OUT}
 C {devices/lab_pin.sym} 140 2400 0 0 {name=l198 lab=VDDIO}
-T {replica of a pull-up switch, so the sense follows the switches across process and supplies} 100 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2400 0 0 {name=M47 L=0.35 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {replica of a pull-up switch, so the sense follows the switches across process and supplies; 10 um against the 2 um sink} 100 2445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2400 0 0 {name=M47 L=0.6 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 2370 0 0 {name=l199 lab=sense_top}
 C {devices/lab_pin.sym} 260 2430 0 0 {name=l200 lab=sense_mid}
 C {devices/lab_pin.sym} 220 2400 0 0 {name=l201 lab=VP}
 C {devices/lab_pin.sym} 260 2400 0 0 {name=l202 lab=sense_top}
-T {cascode at VP in its own well, so leakage cannot lift sense_top past VP plus a threshold; 12 um, so sense_mid follows when the replica turns on} 220 2445 0 0 0.15 0.15 {}
+T {cascode at VP in its own well; 30/0.6 um in six fingers, so sense_mid follows the replica's turn-on at sf, 0 C while its leakage at ff, 70 C stays small} 220 2445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 2400 0 0 {name=M48 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 2370 0 0 {name=l203 lab=sense_low}
 C {devices/lab_pin.sym} 380 2430 0 0 {name=l204 lab=sense}
 C {devices/lab_pin.sym} 340 2400 0 0 {name=l205 lab=VDD}
 C {devices/lab_pin.sym} 380 2400 0 0 {name=l206 lab=VSS}
 T {keeps sense below VDD} 340 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 2400 0 0 {name=M49 L=0.5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2400 0 0 {name=M49 L=0.5 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 2370 0 0 {name=l207 lab=sense}
 C {devices/lab_pin.sym} 500 2430 0 0 {name=l208 lab=sense_foot}
 C {devices/lab_pin.sym} 460 2400 0 0 {name=l209 lab=VP}
 C {devices/lab_pin.sym} 500 2400 0 0 {name=l210 lab=VSS}
-T {biased from VP, not switched from VDD, so the release threshold holds at high VDD; loses to the replica until PG is nearly at VDDIO} 460 2445 0 0 0.15 0.15 {}
+T {biased from VP, not switched from VDD, so the release threshold holds at high VDD; 2 um, so it never pulls sense under the VDD follower's level while the replica conducts} 460 2445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2400 0 0 {name=M50 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2370 0 0 {name=l211 lab=VDD}
 C {devices/lab_pin.sym} 620 2430 0 0 {name=l212 lab=sense}
@@ -325,18 +211,18 @@ C {devices/lab_pin.sym} 980 2430 0 0 {name=l224 lab=VSS}
 C {devices/lab_pin.sym} 940 2400 0 0 {name=l225 lab=INB}
 C {devices/lab_pin.sym} 980 2400 0 0 {name=l226 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 2400 0 0 {name=M54 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1100 2370 0 0 {name=l227 lab=sense_mid}
+C {devices/lab_pin.sym} 1100 2370 0 0 {name=l227 lab=sense_cascode}
 C {devices/lab_pin.sym} 1100 2430 0 0 {name=l228 lab=sense_low}
 C {devices/lab_pin.sym} 1060 2400 0 0 {name=l229 lab=VN}
 C {devices/lab_pin.sym} 1100 2400 0 0 {name=l230 lab=VSS}
 T {cascode at VN, so the VDD clamp below never holds more than VN from its drain} 1060 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=M55 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=M55 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 0 {name=l231 lab=VDDIO}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l232 lab=sense_top}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l233 lab=VN}
-C {devices/lab_pin.sym} 1220 2400 0 0 {name=l234 lab=VSS}
-T {lvt keeper holds sense_top above VN less a threshold while the replica is off, so the replica stays under 2.1 V} 1180 2445 0 0 0.15 0.15 {}
-T {stronger than M1, because it also charges M15 and the b cascodes on a rising edge} 580 345 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=l234 lab=sense_top}
+T {keeper in deep n-well, bulk on sense_top, holds sense_top near VN less a threshold while the replica is off; 8 um long, because sense_top set higher makes M47 leak into the sink} 1180 2445 0 0 0.15 0.15 {}
+T {4.8 um: with the kick the latch no longer fights its input, so the b side can charge M15's gate fast} 580 345 0 0 0.15 0.15 {}
 T {2 um feet: enough for the drawn latch loads; wider ones pull the centers under ground on an edge} 460 375 0 0 0.15 0.15 {}
 T {48 um, so PG is released within the sense wait without loading top_b past the rise delay} 100 985 0 0 0.15 0.15 {}
 T {wide, so sense sits near VDD less a threshold while the replica conducts} 340 2460 0 0 0.15 0.15 {}
@@ -369,3 +255,39 @@ C {devices/lab_pin.sym} 1340 2430 0 0 {name=l250 lab=VSS}
 C {devices/lab_pin.sym} 1300 2400 0 0 {name=l251 lab=INB}
 C {devices/lab_pin.sym} 1340 2400 0 0 {name=l252 lab=VSS}
 T {weak pull-down, so sense rests low while VP and VN are still rising at power-up and OFF cannot snap all three flags at once; short, because its channel charge pulls the sense chain under ground when INB falls} 1300 2445 0 0 0.15 0.15 {}
+T {3:4 split to VDDIO and VSS starts VPS near 0.43 VDDIO on a ramp, before pbias holds it} 100 2145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 300 0 0 {name=M57 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1340 270 0 0 {name=l253 lab=center_a}
+C {devices/lab_pin.sym} 1340 330 0 0 {name=l254 lab=cascode_a}
+C {devices/lab_pin.sym} 1300 300 0 0 {name=l255 lab=center_a}
+C {devices/lab_pin.sym} 1340 300 0 0 {name=l256 lab=cascode_a}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 300 0 0 {name=M58 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1460 270 0 0 {name=l257 lab=center_b}
+C {devices/lab_pin.sym} 1460 330 0 0 {name=l258 lab=cascode_b}
+C {devices/lab_pin.sym} 1420 300 0 0 {name=l259 lab=center_b}
+C {devices/lab_pin.sym} 1460 300 0 0 {name=l260 lab=cascode_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=M59 L=0.15 W=100 nf=20 mult=1 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 870 0 0 {name=l261 lab=out_center}
+C {devices/lab_pin.sym} 620 930 0 0 {name=l262 lab=out_cascode}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l263 lab=out_center}
+C {devices/lab_pin.sym} 620 900 0 0 {name=l264 lab=out_cascode}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 600 0 0 {name=C15 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 570 0 0 {name=l265 lab=top_b}
+C {devices/lab_pin.sym} 1320 630 0 0 {name=l266 lab=IN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 600 0 0 {name=C16 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 570 0 0 {name=l267 lab=top_a}
+C {devices/lab_pin.sym} 1440 630 0 0 {name=l268 lab=INB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2400 0 0 {name=C18 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 2370 0 0 {name=l269 lab=sense_mid}
+C {devices/lab_pin.sym} 1680 2430 0 0 {name=l270 lab=sense_low}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2700 0 0 {name=M60 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2670 0 0 {name=l271 lab=sense_mid}
+C {devices/lab_pin.sym} 1460 2730 0 0 {name=l272 lab=sense_cascode}
+C {devices/lab_pin.sym} 1420 2700 0 0 {name=l273 lab=sense_mid}
+C {devices/lab_pin.sym} 1460 2700 0 0 {name=l274 lab=sense_cascode}
+T {lvt diodes in deep n-well, bulk on source: each low centre rests a threshold above ground, so the on side's latch cascode holds VPS plus its leakage source-gate voltage less that threshold} 1300 345 0 0 0.15 0.15 {}
+T {100 um, so OUT still slews once the pull-up is off} 580 945 0 0 0.15 0.15 {}
+T {8 um, so OUT falls fast once M15 is off} 460 945 0 0 0.15 0.15 {}
+T {edge kicks: IN lifts top_b and INB pulls top_a down as the a side switches, and the reverse on the other edge, so M15 and M1 are off before the stacks pull; about 0.6 V, under each top node's swing} 1300 645 0 0 0.15 0.15 {}
+T {sense_mid rests a threshold over the cascode, so M47 starts from there when the replica turns on} 1420 2745 0 0 0.15 0.15 {}
+T {sense_low takes sense_mid with it when the sink turns on, so M54 stays under 2.15 V} 1660 2445 0 0 0.15 0.15 {}

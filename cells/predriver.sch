@@ -105,12 +105,12 @@ C {devices/lab_pin.sym} 1460 570 0 0 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 1460 630 0 0 {name=l102 lab=up_b}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l103 lab=DIN}
 C {devices/lab_pin.sym} 1460 600 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=M23 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 570 0 0 {name=l105 lab=up}
 C {devices/lab_pin.sym} 1580 630 0 0 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l107 lab=up_b}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 600 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 600 0 0 {name=M24 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 570 0 0 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 1700 630 0 0 {name=l110 lab=up}
 C {devices/lab_pin.sym} 1660 600 0 0 {name=l111 lab=up_b}
@@ -153,12 +153,12 @@ C {devices/lab_pin.sym} 740 1230 0 0 {name=l138 lab=NG0}
 C {devices/lab_pin.sym} 700 1200 0 0 {name=l139 lab=NG0_b}
 C {devices/lab_pin.sym} 740 1200 0 0 {name=l140 lab=VDD}
 T {sized for the drawn NG lines, so NG rises over about half a nanosecond and the pull-down current ramps} 700 1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1200 0 0 {name=M31 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1200 0 0 {name=M31 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1170 0 0 {name=l141 lab=PIB0_stack1}
 C {devices/lab_pin.sym} 860 1230 0 0 {name=l142 lab=VSS}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l143 lab=PCODE0}
 C {devices/lab_pin.sym} 860 1200 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1200 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1170 0 0 {name=l145 lab=PIB0}
 C {devices/lab_pin.sym} 980 1230 0 0 {name=l146 lab=PIB0_stack1}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l147 lab=up}
@@ -173,12 +173,12 @@ C {devices/lab_pin.sym} 1220 1170 0 0 {name=l153 lab=VDD}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l154 lab=PIB0}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l155 lab=PCODE0}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l156 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1200 0 0 {name=M35 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1200 0 0 {name=M35 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1170 0 0 {name=l157 lab=PI0}
 C {devices/lab_pin.sym} 1340 1230 0 0 {name=l158 lab=VSS}
 C {devices/lab_pin.sym} 1300 1200 0 0 {name=l159 lab=PIB0}
 C {devices/lab_pin.sym} 1340 1200 0 0 {name=l160 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1200 0 0 {name=M36 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1200 0 0 {name=M36 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1170 0 0 {name=l161 lab=VDD}
 C {devices/lab_pin.sym} 1460 1230 0 0 {name=l162 lab=PI0}
 C {devices/lab_pin.sym} 1420 1200 0 0 {name=l163 lab=PIB0}
@@ -214,12 +214,12 @@ C {devices/lab_pin.sym} 740 1470 0 0 {name=l185 lab=VDD}
 C {devices/lab_pin.sym} 740 1530 0 0 {name=l186 lab=NG1}
 C {devices/lab_pin.sym} 700 1500 0 0 {name=l187 lab=NG1_b}
 C {devices/lab_pin.sym} 740 1500 0 0 {name=l188 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1500 0 0 {name=M43 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1500 0 0 {name=M43 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1470 0 0 {name=l189 lab=PIB1_stack1}
 C {devices/lab_pin.sym} 860 1530 0 0 {name=l190 lab=VSS}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l191 lab=PCODE1}
 C {devices/lab_pin.sym} 860 1500 0 0 {name=l192 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1500 0 0 {name=M44 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1500 0 0 {name=M44 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1470 0 0 {name=l193 lab=PIB1}
 C {devices/lab_pin.sym} 980 1530 0 0 {name=l194 lab=PIB1_stack1}
 C {devices/lab_pin.sym} 940 1500 0 0 {name=l195 lab=up}
@@ -234,12 +234,12 @@ C {devices/lab_pin.sym} 1220 1470 0 0 {name=l201 lab=VDD}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l202 lab=PIB1}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l203 lab=PCODE1}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l204 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1500 0 0 {name=M47 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1500 0 0 {name=M47 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1470 0 0 {name=l205 lab=PI1}
 C {devices/lab_pin.sym} 1340 1530 0 0 {name=l206 lab=VSS}
 C {devices/lab_pin.sym} 1300 1500 0 0 {name=l207 lab=PIB1}
 C {devices/lab_pin.sym} 1340 1500 0 0 {name=l208 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1500 0 0 {name=M48 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1500 0 0 {name=M48 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1470 0 0 {name=l209 lab=VDD}
 C {devices/lab_pin.sym} 1460 1530 0 0 {name=l210 lab=PI1}
 C {devices/lab_pin.sym} 1420 1500 0 0 {name=l211 lab=PIB1}
@@ -275,12 +275,12 @@ C {devices/lab_pin.sym} 740 1770 0 0 {name=l233 lab=VDD}
 C {devices/lab_pin.sym} 740 1830 0 0 {name=l234 lab=NG2}
 C {devices/lab_pin.sym} 700 1800 0 0 {name=l235 lab=NG2_b}
 C {devices/lab_pin.sym} 740 1800 0 0 {name=l236 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1800 0 0 {name=M55 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1800 0 0 {name=M55 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1770 0 0 {name=l237 lab=PIB2_stack1}
 C {devices/lab_pin.sym} 860 1830 0 0 {name=l238 lab=VSS}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l239 lab=PCODE2}
 C {devices/lab_pin.sym} 860 1800 0 0 {name=l240 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1800 0 0 {name=M56 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1800 0 0 {name=M56 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1770 0 0 {name=l241 lab=PIB2}
 C {devices/lab_pin.sym} 980 1830 0 0 {name=l242 lab=PIB2_stack1}
 C {devices/lab_pin.sym} 940 1800 0 0 {name=l243 lab=up}
@@ -295,12 +295,12 @@ C {devices/lab_pin.sym} 1220 1770 0 0 {name=l249 lab=VDD}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l250 lab=PIB2}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l251 lab=PCODE2}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l252 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1800 0 0 {name=M59 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1800 0 0 {name=M59 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1770 0 0 {name=l253 lab=PI2}
 C {devices/lab_pin.sym} 1340 1830 0 0 {name=l254 lab=VSS}
 C {devices/lab_pin.sym} 1300 1800 0 0 {name=l255 lab=PIB2}
 C {devices/lab_pin.sym} 1340 1800 0 0 {name=l256 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1800 0 0 {name=M60 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1800 0 0 {name=M60 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1770 0 0 {name=l257 lab=VDD}
 C {devices/lab_pin.sym} 1460 1830 0 0 {name=l258 lab=PI2}
 C {devices/lab_pin.sym} 1420 1800 0 0 {name=l259 lab=PIB2}
@@ -336,3 +336,5 @@ C {devices/lab_pin.sym} 980 330 0 0 {name=l282 lab=ready_b}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l283 lab=OFF2}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l284 lab=VDD}
 T {and of the three release flags; down is a nor of its inverse and the data request, one stage after the flags} 340 375 0 0 0.15 0.15 {}
+T {PIB nand pull-down and PI inverter widened, because each line now also drives a shifter's 0.2 pF edge kick} 820 1245 0 0 0.15 0.15 {}
+T {wider, for the three wider PIB nands} 1540 645 0 0 0.15 0.15 {}

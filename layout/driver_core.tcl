@@ -515,8 +515,8 @@ set predriver_devices {
     {XM20 nfet_01v8 2 0.15 1 up_b DIN up_b_stack1 VSS}
     {XM21 pfet_01v8 2 0.15 1 up_b OE VDD VDD}
     {XM22 pfet_01v8 2 0.15 1 up_b DIN VDD VDD}
-    {XM23 nfet_01v8 2 0.15 1 up up_b VSS VSS}
-    {XM24 pfet_01v8 4 0.15 1 up up_b VDD VDD}
+    {XM23 nfet_01v8 3 0.15 1 up up_b VSS VSS}
+    {XM24 pfet_01v8 6 0.15 1 up up_b VDD VDD}
     {XM65 nfet_01v8 2 2 1 VSS up_b VSS VSS}
     {XM25 nfet_01v8 3 0.15 1 NG0_b_stack1 NCODE0 VSS VSS}
     {XM26 nfet_01v8 3 0.15 1 NG0_b down NG0_b_stack1 VSS}
@@ -524,36 +524,36 @@ set predriver_devices {
     {XM28 pfet_01v8 1 0.15 1 NG0_b NCODE0 VDD VDD}
     {XM29 nfet_01v8 1 0.15 1 NG0 NG0_b VSS VSS}
     {XM30 pfet_01v8 1.26 0.15 1 NG0 NG0_b VDD VDD}
-    {XM31 nfet_01v8 2 0.15 1 PIB0_stack1 PCODE0 VSS VSS}
-    {XM32 nfet_01v8 2 0.15 1 PIB0 up PIB0_stack1 VSS}
+    {XM31 nfet_01v8 4 0.15 1 PIB0_stack1 PCODE0 VSS VSS}
+    {XM32 nfet_01v8 4 0.15 1 PIB0 up PIB0_stack1 VSS}
     {XM33 pfet_01v8 4 0.15 1 PIB0 up VDD VDD}
     {XM34 pfet_01v8 4 0.15 1 PIB0 PCODE0 VDD VDD}
-    {XM35 nfet_01v8 2 0.15 1 PI0 PIB0 VSS VSS}
-    {XM36 pfet_01v8 4 0.15 1 PI0 PIB0 VDD VDD}
+    {XM35 nfet_01v8 3 0.15 1 PI0 PIB0 VSS VSS}
+    {XM36 pfet_01v8 8 0.15 1 PI0 PIB0 VDD VDD}
     {XM37 nfet_01v8 3 0.15 1 NG1_b_stack1 NCODE1 VSS VSS}
     {XM38 nfet_01v8 3 0.15 1 NG1_b down NG1_b_stack1 VSS}
     {XM39 pfet_01v8 2 0.15 1 NG1_b down VDD VDD}
     {XM40 pfet_01v8 1 0.15 1 NG1_b NCODE1 VDD VDD}
     {XM41 nfet_01v8 2 0.15 1 NG1 NG1_b VSS VSS}
     {XM42 pfet_01v8 2.5 0.15 1 NG1 NG1_b VDD VDD}
-    {XM43 nfet_01v8 2 0.15 1 PIB1_stack1 PCODE1 VSS VSS}
-    {XM44 nfet_01v8 2 0.15 1 PIB1 up PIB1_stack1 VSS}
+    {XM43 nfet_01v8 4 0.15 1 PIB1_stack1 PCODE1 VSS VSS}
+    {XM44 nfet_01v8 4 0.15 1 PIB1 up PIB1_stack1 VSS}
     {XM45 pfet_01v8 4 0.15 1 PIB1 up VDD VDD}
     {XM46 pfet_01v8 4 0.15 1 PIB1 PCODE1 VDD VDD}
-    {XM47 nfet_01v8 2 0.15 1 PI1 PIB1 VSS VSS}
-    {XM48 pfet_01v8 4 0.15 1 PI1 PIB1 VDD VDD}
+    {XM47 nfet_01v8 3 0.15 1 PI1 PIB1 VSS VSS}
+    {XM48 pfet_01v8 8 0.15 1 PI1 PIB1 VDD VDD}
     {XM49 nfet_01v8 3 0.15 1 NG2_b_stack1 NCODE2 VSS VSS}
     {XM50 nfet_01v8 3 0.15 1 NG2_b down NG2_b_stack1 VSS}
     {XM51 pfet_01v8 2 0.15 1 NG2_b down VDD VDD}
     {XM52 pfet_01v8 1 0.15 1 NG2_b NCODE2 VDD VDD}
     {XM53 nfet_01v8 4 0.15 1 NG2 NG2_b VSS VSS}
     {XM54 pfet_01v8 5 0.15 1 NG2 NG2_b VDD VDD}
-    {XM55 nfet_01v8 2 0.15 1 PIB2_stack1 PCODE2 VSS VSS}
-    {XM56 nfet_01v8 2 0.15 1 PIB2 up PIB2_stack1 VSS}
+    {XM55 nfet_01v8 4 0.15 1 PIB2_stack1 PCODE2 VSS VSS}
+    {XM56 nfet_01v8 4 0.15 1 PIB2 up PIB2_stack1 VSS}
     {XM57 pfet_01v8 4 0.15 1 PIB2 up VDD VDD}
     {XM58 pfet_01v8 4 0.15 1 PIB2 PCODE2 VDD VDD}
-    {XM59 nfet_01v8 2 0.15 1 PI2 PIB2 VSS VSS}
-    {XM60 pfet_01v8 4 0.15 1 PI2 PIB2 VDD VDD}
+    {XM59 nfet_01v8 3 0.15 1 PI2 PIB2 VSS VSS}
+    {XM60 pfet_01v8 8 0.15 1 PI2 PIB2 VDD VDD}
 }
 set predriver_ports {DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 NG0 NG1 NG2 PI0 PI1 PI2 PIB0 PIB1 PIB2 OFF0 OFF1 OFF2 VDD VSS}
 
@@ -566,58 +566,42 @@ set shifter_devices {
     {XM13 pfet_01v8 0.42 1 1 VSS VP foot_b foot_b}
     {XM6 pfet_01v8_lvt 30 0.35 6 center_b VPS top_b top_b}
     {XM15 pfet_01v8 48 0.15 12 OUT top_b VDDIO VDDIO}
-    {XM1 pfet_01v8 1.2 0.15 1 top_a top_b VDDIO VDDIO}
-    {XM5 pfet_01v8 2.4 0.15 1 top_b top_a VDDIO VDDIO}
+    {XM1 pfet_01v8 2.4 0.15 1 top_a top_b VDDIO VDDIO}
+    {XM5 pfet_01v8 4.8 0.15 1 top_b top_a VDDIO VDDIO}
     {XM4 nfet_01v8 2 0.15 1 foot_a IN VSS VSS}
     {XM8 nfet_01v8 2 0.15 1 foot_b INB VSS VSS}
-    {XM18 nfet_01v8 4 0.15 1 out_foot IN VSS VSS}
+    {XM18 nfet_01v8 8 0.15 1 out_foot IN VSS VSS}
     {XM20 nfet_01v8 0.42 0.15 1 vdd_missing VDD VSS VSS}
     {XM21 nfet_01v8 0.42 0.15 1 foot_b vdd_missing VSS VSS}
     {XM44 nfet_01v8 3 2 1 VSS foot_a VSS VSS}
     {XM45 nfet_01v8 3 2 1 VSS foot_b VSS VSS}
-    {XM10 nfet_01v8 0.42 1 1 VDDIO VN top_b top_b}
-    {XM9 nfet_01v8 0.42 1 1 VDDIO VN top_a top_a}
-    {XM3 nfet_01v8_lvt 20 0.15 4 center_a VN foot_a foot_a}
-    {XM7 nfet_01v8_lvt 20 0.15 4 center_b VN foot_b foot_b}
-    {XM17 nfet_01v8_lvt 200 0.15 40 out_center VN out_foot out_foot}
+    {XM10 nfet_01v8 1 0.5 1 VDDIO VN top_b top_b}
+    {XM9 nfet_01v8 1 0.5 1 VDDIO VN top_a top_a}
+    {XM3 nfet_01v8_lvt 20 0.15 4 cascode_a VN foot_a foot_a}
+    {XM57 nfet_01v8_lvt 20 0.15 4 center_a center_a cascode_a cascode_a}
+    {XM7 nfet_01v8_lvt 20 0.15 4 cascode_b VN foot_b foot_b}
+    {XM58 nfet_01v8_lvt 20 0.15 4 center_b center_b cascode_b cascode_b}
+    {XM17 nfet_01v8_lvt 200 0.15 40 out_cascode VN out_foot out_foot}
+    {XM59 nfet_01v8_lvt 100 0.15 20 out_center out_center out_cascode out_cascode}
     {XM11 nfet_01v8 0.42 8 1 VDDIO VN OUT OUT}
-    {XM46 pfet_01v8_lvt 8 0.6 1 sense_top OUT VDDIO VDDIO}
-    {XM47 pfet_01v8_lvt 12 0.35 1 sense_mid VP sense_top sense_top}
-    {XM55 nfet_01v8_lvt 0.42 1 1 VDDIO VN sense_top VSS}
-    {XM54 nfet_01v8_lvt 8 0.15 1 sense_mid VN sense_low VSS}
+    {XM46 pfet_01v8_lvt 10 0.6 2 sense_top OUT VDDIO VDDIO}
+    {XM47 pfet_01v8_lvt 30 0.6 6 sense_mid VP sense_top sense_top}
+    {XM55 nfet_01v8_lvt 0.42 8 1 VDDIO VN sense_top sense_top}
+    {XM60 nfet_01v8_lvt 8 0.15 1 sense_mid sense_mid sense_cascode sense_cascode}
+    {XM54 nfet_01v8_lvt 8 0.15 1 sense_cascode VN sense_low VSS}
     {XM48 nfet_01v8_lvt 8 0.15 1 sense_low VDD sense VSS}
-    {XM49 nfet_01v8 3 0.5 1 sense VP sense_foot VSS}
+    {XM49 nfet_01v8 2 0.5 1 sense VP sense_foot VSS}
     {XM53 nfet_01v8 2 0.15 1 sense_foot INB VSS VSS}
     {XM56 nfet_01v8 0.42 0.5 1 sense INB VSS VSS}
     {XM50 pfet_01v8 0.42 1 1 sense OFF VDD VDD}
     {XM51 nfet_01v8_lvt 4 0.15 1 OFF sense VSS VSS}
     {XM52 pfet_01v8 4 0.15 1 OFF sense VDD VDD}
-    {XM22 pfet_01v8_lvt 0.42 3 1 vps_diode1 vps_diode1 VDDIO VDDIO}
-    {XM23 pfet_01v8_lvt 0.42 3 1 vps_diode2 vps_diode2 vps_diode1 vps_diode1}
-    {XM24 pfet_01v8_lvt 0.42 3 1 vps_diode3 vps_diode3 vps_diode2 vps_diode2}
-    {XM25 pfet_01v8_lvt 0.42 3 1 VPS VPS vps_diode3 vps_diode3}
-    {XM26 pfet_01v8 0.42 10 1 vps_load1 VSS VPS VPS}
-    {XM27 pfet_01v8 0.42 10 1 vps_load2 VSS vps_load1 VPS}
-    {XM28 pfet_01v8 0.42 10 1 vps_load3 VSS vps_load2 VPS}
-    {XM29 pfet_01v8 0.42 10 1 vps_load4 VSS vps_load3 VPS}
-    {XM30 pfet_01v8 0.42 10 1 vps_load5 VSS vps_load4 VPS}
-    {XM31 pfet_01v8 0.42 10 1 vps_load6 VSS vps_load5 VPS}
-    {XM32 pfet_01v8 0.42 10 1 vps_load7 VSS vps_load6 VPS}
-    {XM33 pfet_01v8 0.42 10 1 vps_load8 VSS vps_load7 VPS}
-    {XM34 pfet_01v8 0.42 10 1 vps_load9 VSS vps_load8 VPS}
-    {XM35 pfet_01v8 0.42 10 1 vps_load10 VSS vps_load9 VPS}
-    {XM36 pfet_01v8 0.42 10 1 vps_load11 VSS vps_load10 VPS}
-    {XM37 pfet_01v8 0.42 10 1 vps_load12 VSS vps_load11 VPS}
-    {XM38 pfet_01v8 0.42 10 1 vps_load13 VSS vps_load12 VPS}
-    {XM39 pfet_01v8 0.42 10 1 vps_load14 VSS vps_load13 VPS}
-    {XM40 pfet_01v8 0.42 10 1 vps_load15 VSS vps_load14 VPS}
-    {XM41 pfet_01v8 0.42 10 1 vps_load16 VSS vps_load15 VPS}
-    {XM42 pfet_01v8 0.42 10 1 vps_load17 VSS vps_load16 VPS}
-    {XM43 pfet_01v8 0.42 10 1 VSS VSS vps_load17 VPS}
 }
 set shifter_ports {IN INB OUT OFF VN VP VPS VDD VDDIO VSS}
 # the VPS capacitors, {top bottom count}, 20 x 20 um each
 set shifter_capacitors {VDDIO VPS 6 VPS VSS 8}
+# the edge kicks and the sense capacitor, {name top bottom size}, placed in the row after the devices
+set shifter_row_capacitors {{XC18 sense_mid sense_low 4} {XC15 top_b IN 10} {XC16 top_a INB 10}}
 
 # an instance of a cell: its ports mapped to nets, and the rest prefixed with the instance name
 proc renamed {devices ports nets prefix} {
@@ -637,7 +621,7 @@ proc renamed {devices ports nets prefix} {
 
 # floor plan
 
-set ports {DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP PAD VDD VDDIO VSS}
+set ports {DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP VPS PAD VDD VDDIO VSS}
 set pitch [um 0.8]
 
 set channel A
@@ -675,14 +659,6 @@ foreach net {NG0 NG1 NG2 PG0 PG1 PG2 DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 P
     set y [expr {$y + $pitch}]
 }
 
-# the bias chain's nodes each join two neighbouring devices, so alternate nodes share a track
-foreach {first count} {vps_diode 3 vps_load 17} {
-    for {set n 1} {$n <= $count} {incr n} {
-        for {set k 0} {$k < 3} {incr k} { bus xshifter${k}_$first$n [expr {$y + ($n % 2) * $pitch}] [um 0.4] }
-    }
-    set y [expr {$y + 2 * $pitch}]
-}
-
 # the shifters' inputs, with a free track between each two
 foreach net {PI0 PI1 PI2 PIB0 PIB1 PIB2 OFF0 OFF1 OFF2} {
     bus $net $y [um 0.4]
@@ -691,7 +667,7 @@ foreach net {PI0 PI1 PI2 PIB0 PIB1 PIB2 OFF0 OFF1 OFF2} {
 
 # each shifter's latch and cascode nodes lie between quiet buses, since a few fF between
 # top_a and top_b or between center_a and center_b slows the latch
-foreach net {sense_foot sense - sense_low - sense_mid - sense_top - vdd_missing - out_foot VPS out_center - foot_a VP foot_b - center_a VN center_b VSS top_a VDDIO top_b} {
+foreach net {sense_foot sense - sense_low - sense_cascode - sense_mid - sense_top - vdd_missing - out_foot VPS out_center - out_cascode - foot_a VP foot_b - cascode_a - cascode_b - center_a VN center_b VSS top_a VDDIO top_b} {
     if {$net in {VDDIO VN VP VPS VSS}} {
         bus $net $y [um 0.4]
     } elseif {$net ne "-"} {
@@ -818,22 +794,25 @@ set well_end -1000000
 row [renamed $predriver_devices $predriver_ports $predriver_ports xpredriver] [expr {$row_b - [um 3.5]}] -1
 guard_strips $row_b -1
 
-# the three shifters side by side, nearest the predriver, and their bias chains after them,
-# since a chain joins only the shifter's bias and supply buses
-set chain [lsearch -index 0 $shifter_devices XM22]
-set chains {}
+# the three shifters side by side, nearest the predriver, each with its row capacitors after
+# its devices
 set shifter_span {}
 for {set k 0} {$k < 3} {incr k} {
     set cursor [expr {$cursor + [um 3]}]
     set start $cursor
-    set devices [renamed $shifter_devices $shifter_ports [list PI$k PIB$k PG$k OFF$k VN VP VPS VDD VDDIO VSS] xshifter$k]
-    row [lrange $devices 0 [expr {$chain - 1}]] $row_b -1
+    set nets [list PI$k PIB$k PG$k OFF$k VN VP VPS VDD VDDIO VSS]
+    row [renamed $shifter_devices $shifter_ports $nets xshifter$k] $row_b -1
+    set map [dict create]
+    foreach port $shifter_ports net $nets { dict set map $port $net }
+    foreach one $shifter_row_capacitors {
+        lassign $one name top bottom size
+        set plates {}
+        foreach net [list $top $bottom] {
+            lappend plates [expr {[dict exists $map $net] ? [dict get $map $net] : "xshifter${k}_$net"}]
+        }
+        set cursor [expr {[capacitor xshifter${k}_$name $size $size [expr {$cursor + [um 2]}] $row_b -1 {*}$plates] + [um 1]}]
+    }
     lappend shifter_span $start $cursor
-    lappend chains [lrange $devices $chain end]
-}
-foreach devices $chains {
-    set cursor [expr {$cursor + [um 3]}]
-    row $devices $row_b -1
 }
 
 # channel D above row B, and row N of the shifters' VPS capacitors facing it; links after

@@ -7,7 +7,7 @@ load driver_core
 flatten driver_core_flat
 load driver_core_flat
 box values 0 0 0 0
-foreach name {DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP PAD VDD VDDIO VSS} {
+foreach name {DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP VPS PAD VDD VDDIO VSS} {
     findlabel $name
     port make
 }

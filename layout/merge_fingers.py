@@ -12,7 +12,7 @@ import re
 import sys
 from collections import defaultdict
 
-PORTS = "DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP PAD VDD VDDIO VSS".split()
+PORTS = "DIN OE NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 VN VP VPS PAD VDD VDDIO VSS".split()
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
 

@@ -5,7 +5,7 @@
 xbias vn vp VDDIO VSS bias_divider
 
 * driver core
-xcore DIN output_enable NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 vn vp PAD VDD VDDIO VSS driver_core
+xcore DIN output_enable NCODE0 NCODE1 NCODE2 PCODE0 PCODE1 PCODE2 vn vp vps PAD VDD VDDIO VSS driver_core
 
 * process detectors
 xring_n ring_enable ring_n_out VDD VSS ring_n

@@ -1,6 +1,7 @@
 driver core idle current with the pad held low, then high
 
 .include $ROOT/spice/driver_core.spice
+.include $ROOT/benches/vps_standin.spice
 
 .param code = 7
 .param bit0 = {code - 2*floor(code/2)}
@@ -12,7 +13,8 @@ vvddio vddio 0 {vddio}
 vdivider vddio_divider 0 {vddio}
 
 xbias vn vp vddio_divider 0 bias_divider
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio 0 driver_core
+xvps vps vdd vddio 0 vps_standin
 cpad pad 0 20p
 
 vdata data 0 pwl(0 0 40u 0 40.0001u {vdd})

@@ -1,12 +1,14 @@
 driver core settled PG low level and pull-up switch gate-source with the pad held high
 
 .include $ROOT/spice/driver_core.spice
+.include $ROOT/benches/vps_standin.spice
 
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 
 xbias vn vp vddio 0 bias_divider
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio 0 driver_core
+xvps vps vdd vddio 0 vps_standin
 cpad pad 0 20p
 
 * code 7 and the pad held high from the operating point

@@ -1,6 +1,7 @@
 driver core power-up in either supply order with the pad at high impedance
 
 .include $ROOT/spice/driver_core.spice
+.include $ROOT/benches/vps_standin.spice
 
 .param vddio_first = 1
 
@@ -11,7 +12,8 @@ vvdd vdd 0 pwl(0 0 {t_core} 0 {t_core + 10u} {vdd})
 vvddio vddio 0 pwl(0 0 {t_io} 0 {t_io + 10u} {vddio})
 
 xbias vn vp vddio 0 bias_divider
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio 0 driver_core
+xvps vps vdd vddio 0 vps_standin
 cpad pad 0 20p
 
 * inputs come from buffers on VDD, held low as during reset

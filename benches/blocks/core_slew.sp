@@ -16,9 +16,11 @@ vvddio vddio 0 {vddio}
 vvss vss 0 0
 
 .include $ROOT/spice/driver_core.spice
+.include $ROOT/benches/vps_standin.spice
 
 xbias vn vp vddio 0 bias_divider
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio vss driver_core
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio vss driver_core
+xvps vps vdd vddio vss vps_standin
 cpad pad 0 20p
 
 vdata data 0 pulse(0 {vdd} 5n {edge} {edge} 40n 200n)
@@ -41,7 +43,7 @@ rp2 plevel2 pcode2 1k
 .control
 set num_threads=1
 save v(pad) v(din) v(vddio) v(vdd) vvddio#branch vvss#branch
-+ v(xcore.ng0) v(xcore.ng1) v(xcore.ng2) v(xcore.pg0) v(xcore.pg1) v(xcore.pg2)
++ v(xcore.ng0) v(xcore.ng1) v(xcore.ng2) v(xcore.pg0) v(xcore.pg1) v(xcore.pg2) v(xcore.pi2)
 + @m.xcore.xoutput.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm13.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm19.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm25.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm31.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm37.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xcore.xoutput.xm4.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm10.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm16.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm22.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm28.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm34.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm40.msky130_fd_pr__nfet_01v8[id]
 tran 5p 85n 0 10p
@@ -101,6 +103,30 @@ let bbm_fall = (down_on - up_off)*1e9
 let bbm_rise = (up_on - down_off)*1e9
 echo "bbm_fall = $&bbm_fall"
 echo "bbm_rise = $&bbm_rise"
+
+* stage delays of bit 2, which every code from 4 up enables
+meas tran pg_settled find v(xcore.pg2) at=$&fall_start
+let pg_mid = 0.5*(io + pg_settled)
+let pg_released = io - 0.35
+meas tran pi_rise when v(xcore.pi2)=$&in_mid rise=1
+meas tran pi_fall when v(xcore.pi2)=$&in_mid fall=1
+meas tran pg_fall_mid when v(xcore.pg2)=$&pg_mid fall=1
+meas tran pg_off when v(xcore.pg2)=$&pg_released rise=1 from=$&fall_start
+meas tran ng_rise_mid when v(xcore.ng2)=$&in_mid rise=1 from=$&fall_start
+let predriver_rise = (pi_rise - in_rise)*1e9
+let shifter_rise = (pg_fall_mid - pi_rise)*1e9
+let pg_to_pad_rise = (pad_rise - pg_fall_mid)*1e9
+let predriver_fall = (pi_fall - in_fall)*1e9
+let pg_release = (pg_off - pi_fall)*1e9
+let release_sense = (ng_rise_mid - pg_off)*1e9
+let ng_to_pad_fall = (pad_fall - ng_rise_mid)*1e9
+echo "predriver_rise = $&predriver_rise"
+echo "shifter_rise = $&shifter_rise"
+echo "pg_to_pad_rise = $&pg_to_pad_rise"
+echo "predriver_fall = $&predriver_fall"
+echo "pg_release = $&pg_release"
+echo "release_sense = $&release_sense"
+echo "ng_to_pad_fall = $&ng_to_pad_fall"
 
 * supply current rate over 100 ps, on a 5 ps grid
 let io_current = -vvddio#branch

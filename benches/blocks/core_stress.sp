@@ -1,6 +1,7 @@
 driver core device stress on edges after settled pad levels
 
 .include $ROOT/spice/driver_core.spice
+.include $ROOT/benches/vps_standin.spice
 
 .param code = 2
 .param vn_shift = 0
@@ -17,7 +18,8 @@ vvddio vddio 0 {vddio}
 xbias vn_tap vp vddio 0 bias_divider
 vshift vn_tap vn {vn_shift}
 
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio 0 driver_core
+xvps vps vdd vddio 0 vps_standin
 cpad pad 0 20p
 
 * coupling = 1 adds the drawn cascode's source-drain capacitance from the pad to each down_mid

@@ -12,12 +12,14 @@ driver core unit stacks against a pad source: pad swept with each side on, and g
 .param half = {0.5*vddio}
 
 .include $ROOT/spice/driver_core.spice
+.include $ROOT/benches/vps_standin.spice
 
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 
 xbias vn vp vddio 0 bias_divider
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio 0 driver_core
+xvps vps vdd vddio 0 vps_standin
 
 vdata data 0 pwl(0 0 26n 0 26.1n {vdd} 72n {vdd} 72.1n 0)
 rdata data din 100

@@ -14,6 +14,7 @@ vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 
 .include $ROOT/spice/driver_core.spice
+.include $ROOT/benches/vps_standin.spice
 
 * the bias divider's taps, at its ratios and with its tap capacitance, from sources through 100 kOhm
 vvn vn_source 0 {0.575*vddio}
@@ -24,7 +25,8 @@ vvp vp_source 0 {0.43*vddio}
 rvp vp_source vp 100k
 cvp_top vddio vp 108p
 cvp_bottom vp 0 144p
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio 0 driver_core
+xvps vps vdd vddio 0 vps_standin
 cpad pad 0 20p
 
 vdata data 0 pulse(0 {vdd} 5n 100p 100p 2u 4u)

@@ -1,6 +1,7 @@
 drawn driver core terminal voltages on ten edges after 2 us of low pad, code 2
 
 .include $ROOT/spice/driver_core.spice
+.include $ROOT/benches/vps_standin.spice
 
 .param code = 2
 .param bit0 = {code - 2*floor(code/2)}
@@ -10,7 +11,8 @@ drawn driver core terminal voltages on ten edges after 2 us of low pad, code 2
 vvdd vdd 0 {vdd}
 vvddio vddio 0 {vddio}
 xbias vn vp vddio 0 bias_divider
-xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp pad vdd vddio 0 driver_core
+xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio 0 driver_core
+xvps vps vdd vddio 0 vps_standin
 cpad pad 0 20p
 
 vdata data 0 pulse(0 {vdd} 2u 50p 50p 20n 40n 5)

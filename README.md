@@ -24,7 +24,7 @@ Steps 1, 2, 4 and 6).
  DIN ───────────────────────► predriver ──► NG[2:0] (0 to VDD) ─────────────────► output_stage ──► PAD ── 20 pF
                                     └─────► PI[2:0] ──► level_shifter x3 ──► PG[2:0] ───┘
                               bias_divider (VDDIO) ──► VN, VP cascode gates, MIM split to VDDIO and VSS
- driver_core = predriver + level shifters (with their VPS bias) + output_stage, drawn in Magic
+ driver_core = predriver + level shifters (VPS an input) + output_stage, drawn in Magic
 ```
 
 ## Results
@@ -79,8 +79,14 @@ with one row of thresholds for each VDDIO class and VDD class. The thresholds we
 benches/code_table.py to schematic runs over the five processes, VDD 1.62 to 1.98 V, VDDIO 3.0 to
 3.6 V and 0 and 70 C, and the runs are named beside them in rtl/controller.sv.
 
-The level shifters pull PG down to a bias VPS plus one lvt threshold. VPS is made in each shifter
-by four lvt PMOS diodes from VDDIO, so the pull-up's gate drive grows where the PMOS is slow. The
+The level shifters pull PG down to a bias VPS plus one lvt threshold. VPS is an input of the
+driver core, VDDIO less about 1.28 V and one lvt PMOS source-gate voltage at about 0.1 uA, which
+pbias makes from VREF for the three shifters. Until pbias is placed, each bench feeds VPS from a
+stand-in of kit devices (benches/vps_standin.spice, a resistor drop and an lvt diode over a sink of
+one threshold across a resistor), which stays within 0.03 V of that law at tt, at sf, 1.98 V, 0 C
+and at fs, 1.62 V, 70 C. Each latch centre and the output branch's centre rest one lvt NMOS
+threshold above ground, so the latch cascodes stay inside the bias window, and each latch top node
+is kicked by a MIM capacitor from the opposite input, so the latch does not fight its input. The
 cascode gates come from a res_high_po divider at 0.575 (VN) and 0.43 (VP) of VDDIO, decoupled by
 MIM capacitors split to VDDIO and VSS, part of them inside the drawn core.
 

@@ -12,8 +12,8 @@ The kick caused a second failure. When an edge came before top_a had returned to
 
 ## Result
 
-| Stage, core_slew code 4, schematic | Before | After |
+| Stage, core_slew code 4, schematic, VPS from the bench stand-in after | Before | After |
 |---|---|---|
-| PI to PG at mid-swing, fs, 1.62 V, 3.6 V, 70 C | 1.90 ns | 0.66 ns |
+| PI to PG at mid-swing, fs, 1.62 V, 3.6 V, 70 C | 1.90 ns | 0.63 ns |
 | PI released to PG at VDDIO less 0.35 V, same case | 1.18 ns | 0.87 ns |
 | DIN to PI, rise and fall, same case | 0.29 and 0.29 ns | 0.43 and 0.55 ns |

@@ -18,3 +18,5 @@ core_slew, schematic, VPS from an ideal stand-in:
 | sf, 1.62 V, 3.0 V, 0 C, code 4 | -0.22 ns | 0.36 ns | 0.40 ns |
 | fs, 1.98 V, 3.0 V, 0 C, code 7 | | 0.18 ns | 0.22 ns |
 | sf, 1.98 V, 3.0 V, 0 C, code 7 | | 0.23 ns | 0.28 ns |
+
+Over the 40 corners of process, VDD 1.62 and 1.98 V, VDDIO 3.0 and 3.6 V and 0 and 70 C at code 7 (core_slew, schematic, VPS from the bench stand-in) the fall margin is 0.17 to 0.83 ns, smallest at fs, 1.62 V, 3.6 V, 0 C. The drawn sense is much slower, which the note on the falling edge of the drawn core gives.

@@ -22,10 +22,10 @@ Stress from core_stress and idle from core_idle with the pad low, ff, 1.98 V, 3.
 
 ## Fix
 
-An lvt NMOS diode XM60 (8/0.15 um, deep n-well, bulk on source) between sense_mid and the NMOS cascode XM54 makes sense_mid rest a threshold above the chain, so XM47 starts from there when the replica turns on. XM47 is 30/0.6 um: the width charges sense_mid in time at sf, 0 C, and the length keeps its leakage at ff, 70 C small. XM55 is 0.42/8 um in deep n-well with its bulk on sense_top, so it holds sense_top at VN less an unraised threshold and feeds little leakage. A 4 x 4 um MIM capacitor from sense_mid to sense_low keeps XM54 under 2.15 V when the sink turns on. With the cascode at 24/0.6 um XM47 still reached 2.152 V.
+An lvt NMOS diode XM60 (8/0.15 um, deep n-well, bulk on source) between sense_mid and the NMOS cascode XM54 makes sense_mid rest a threshold above the chain, so XM47 starts from there when the replica turns on. XM47 is 30/0.6 um in six fingers: the width charges sense_mid in time at sf, 0 C, and the length keeps its leakage at ff, 70 C small. XM55 is 0.42/8 um in deep n-well with its bulk on sense_top, so it holds sense_top at VN less an unraised threshold and feeds little leakage. A 4 x 4 um MIM capacitor from sense_mid to sense_low keeps XM54 under 2.15 V when the sink turns on. With the cascode at 24/0.6 um XM47 still reached 2.152 V.
 
 | Figure | Result |
 |---|---|
-| XM47, sf, 1.98 V, 3.6 V, 0 C | 2.136 V is the largest shifter stress of the case (XM54, gate-source) |
+| XM47, sf, 1.98 V, 3.6 V, 0 C | 2.161 V in six fingers, as drawn; in one finger 2.136 V was the largest shifter stress of the case (XM54, gate-source) |
 | XM46, fs, 1.98 V, 3.6 V, 70 C | under 2.13 V |
 | core_idle with the pad low, ff, 1.98 V, 3.6 V, 70 C | 5.22 uA, 0.1 uA of it in the VPS stand-in |

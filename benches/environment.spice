@@ -11,5 +11,6 @@ xdata_buf data_in vss vss vdd_bench vdd_bench din sky130_fd_sc_hd__buf_2
 
 xtop pad din clk rst_n vref done ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vdd vddio vss driver_top
 .include vps_standin.spice
+* bias stand-in for VPS inside driver_top, which pbias replaces
 xvps xtop.vps vdd vddio vss vps_standin
 cpad pad 0 20p

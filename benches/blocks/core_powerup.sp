@@ -13,6 +13,7 @@ vvddio vddio 0 pwl(0 0 {t_io} 0 {t_io + 10u} {vddio})
 
 xbias vn vp vddio 0 bias_divider
 xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio 0 driver_core
+* bias stand-in for VPS, which pbias replaces
 xvps vps vdd vddio 0 vps_standin
 cpad pad 0 20p
 

@@ -20,6 +20,7 @@ vvss vss 0 0
 
 xbias vn vp vddio 0 bias_divider
 xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio vss driver_core
+* bias stand-in for VPS, which pbias replaces
 xvps vps vdd vddio vss vps_standin
 cpad pad 0 20p
 

@@ -19,6 +19,7 @@ vvddio vddio 0 {vddio}
 
 xbias vn vp vddio 0 bias_divider
 xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio 0 driver_core
+* bias stand-in for VPS, which pbias replaces
 xvps vps vdd vddio 0 vps_standin
 
 vdata data 0 pwl(0 0 26n 0 26.1n {vdd} 72n {vdd} 72.1n 0)

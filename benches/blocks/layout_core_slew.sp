@@ -26,6 +26,7 @@ rvp vp_source vp 100k
 cvp_top vddio vp 108p
 cvp_bottom vp 0 144p
 xcore din oe ncode0 ncode1 ncode2 pcode0 pcode1 pcode2 vn vp vps pad vdd vddio 0 driver_core
+* bias stand-in for VPS, which pbias replaces
 xvps vps vdd vddio 0 vps_standin
 cpad pad 0 20p
 

@@ -44,7 +44,7 @@ rp2 plevel2 pcode2 1k
 .control
 set num_threads=1
 save v(pad) v(din) v(vddio) v(vdd) vvddio#branch vvss#branch
-+ v(xcore.ng0) v(xcore.ng1) v(xcore.ng2) v(xcore.pg0) v(xcore.pg1) v(xcore.pg2)
++ v(xcore.ng0) v(xcore.ng1) v(xcore.ng2) v(xcore.pg0) v(xcore.pg1) v(xcore.pg2) v(xcore.pi2)
 + @m.xcore.xoutput.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm13.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm19.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm25.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm31.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xoutput.xm37.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xcore.xoutput.xm4.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm10.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm16.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm22.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm28.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm34.msky130_fd_pr__nfet_01v8[id] @m.xcore.xoutput.xm40.msky130_fd_pr__nfet_01v8[id]
 tran 5p 85n 0 10p

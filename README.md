@@ -84,7 +84,9 @@ The level shifters pull PG down to a bias VPS plus one lvt threshold. VPS comes 
 cell inside the drawn core for all three shifters, which holds VDDIO less VPS at 31/36 of VREF plus
 the source-gate voltage of one lvt PMOS diode (doc/pbias.rst). The drop therefore does not follow
 VDDIO, and it follows process and temperature through one threshold, so the pull-up's gate drive
-grows where the PMOS is slow. VREF must be present whenever the driver is enabled, not only during
+grows where the PMOS is slow. Each latch centre and the output branch's centre rest one lvt NMOS
+threshold above ground, so the latch cascodes stay inside the bias window, and each latch top node
+is kicked by a MIM capacitor from the opposite input, so the latch does not fight its input. VREF must be present whenever the driver is enabled, not only during
 calibration, and pbias draws up to 0.18 uA from it. The cascode gates come from a res_high_po
 divider at 0.575 (VN) and 0.43 (VP) of VDDIO, decoupled by MIM capacitors split to VDDIO and VSS,
 part of them inside the drawn core. The divider draws

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 120 530 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 500 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {enable shifter, slow on purpose. Weak switches and wide cascodes keep each output within a few hundred mV of its middle node through an edge. The NMOS cascodes sit in deep n-well with bulk on source, so their source stays near VN less one threshold at the start of an edge.} 190 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 700 0 0 {name=MSHNCa L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 670 0 0 {name=l13 sig_type=std_logic lab=shift_mid_a}
+C {devices/lab_pin.sym} 120 670 0 0 {name=l13 sig_type=std_logic lab=shift_diode_a}
 C {devices/lab_pin.sym} 80 700 2 0 {name=l14 sig_type=std_logic lab=VN}
 C {devices/lab_pin.sym} 120 730 0 0 {name=l15 sig_type=std_logic lab=shift_foot_a}
 C {devices/lab_pin.sym} 120 700 0 0 {name=l16 sig_type=std_logic lab=shift_foot_a}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 80 1300 2 0 {name=l26 sig_type=std_logic lab=enable_b}
 C {devices/lab_pin.sym} 120 1330 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1300 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1500 0 0 {name=MSHNCb L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1470 0 0 {name=l29 sig_type=std_logic lab=shift_mid_b}
+C {devices/lab_pin.sym} 120 1470 0 0 {name=l29 sig_type=std_logic lab=shift_diode_b}
 C {devices/lab_pin.sym} 80 1500 2 0 {name=l30 sig_type=std_logic lab=VN}
 C {devices/lab_pin.sym} 120 1530 0 0 {name=l31 sig_type=std_logic lab=shift_foot_b}
 C {devices/lab_pin.sym} 120 1500 0 0 {name=l32 sig_type=std_logic lab=shift_foot_b}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 540 870 0 0 {name=l45 sig_type=std_logic lab=VDDIO}
 C {devices/lab_pin.sym} 500 900 2 0 {name=l46 sig_type=std_logic lab=shift_out_a}
 C {devices/lab_pin.sym} 540 930 0 0 {name=l47 sig_type=std_logic lab=switch_mid}
 C {devices/lab_pin.sym} 540 900 0 0 {name=l48 sig_type=std_logic lab=VDDIO}
-T {top switch, narrow so the string charging current leaves XMTOPC under 2.2 V; XMTOPC long lvt for low leakage into VP} 610 890 0 0 0.2 0.2 {}
+T {top switch, narrow to limit the string charging current; XMTOPC long lvt for low leakage into VP} 610 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1100 0 0 {name=MTOPC L=1 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 1070 0 0 {name=l49 sig_type=std_logic lab=switch_mid}
 C {devices/lab_pin.sym} 500 1100 2 0 {name=l50 sig_type=std_logic lab=VP}
@@ -238,7 +238,8 @@ C {devices/lab_pin.sym} 2620 330 0 0 {name=l169 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 300 0 0 {name=l170 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=CTOP model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 470 0 0 {name=l171 sig_type=std_logic lab=string_top}
-C {devices/lab_pin.sym} 2600 530 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2600 530 0 0 {name=l172 sig_type=std_logic lab=EN}
+T {bottom plate on EN, so the rising EN lifts string_top about half a volt before the top switch conducts. XMTOPC otherwise held switch_mid at VP plus its threshold over a string still at 0 V.} 2690 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 500 0 0 {name=CDOWN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 470 0 0 {name=l900 sig_type=std_logic lab=down_foot}
 C {devices/lab_pin.sym} 3000 530 0 0 {name=l901 sig_type=std_logic lab=VSS}
@@ -254,3 +255,36 @@ C {devices/lab_pin.sym} 2980 300 2 0 {name=l907 sig_type=std_logic lab=enable_b}
 C {devices/lab_pin.sym} 3020 330 0 0 {name=l908 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3020 300 0 0 {name=l909 sig_type=std_logic lab=VDD}
 T {channel capacitance on enable_b, inverted while it is low, so the inverter's own Miller charge does not pull it below VSS when EN falls; shift_foot_b rests near VN then, 2.09 V at VDDIO 3.6 V} 3090 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 100 0 0 {name=MSHDIODEa L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 70 0 0 {name=l910 sig_type=std_logic lab=shift_mid_a}
+C {devices/lab_pin.sym} 3380 100 2 0 {name=l911 sig_type=std_logic lab=shift_mid_a}
+C {devices/lab_pin.sym} 3420 130 0 0 {name=l912 sig_type=std_logic lab=shift_diode_a}
+C {devices/lab_pin.sym} 3420 100 0 0 {name=l913 sig_type=std_logic lab=shift_diode_a}
+T {diodes in deep n-well, bulk on source, between each middle node and its NMOS cascode. They hold shift_mid a threshold above the foot through an edge, so the PMOS cascode no longer sees VP plus its own threshold from drain to source at slow PMOS and 0 C.} 3490 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 300 0 0 {name=MSHDIODEb L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 270 0 0 {name=l914 sig_type=std_logic lab=shift_mid_b}
+C {devices/lab_pin.sym} 3380 300 2 0 {name=l915 sig_type=std_logic lab=shift_mid_b}
+C {devices/lab_pin.sym} 3420 330 0 0 {name=l916 sig_type=std_logic lab=shift_diode_b}
+C {devices/lab_pin.sym} 3420 300 0 0 {name=l917 sig_type=std_logic lab=shift_diode_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 500 0 0 {name=MSHLEAKa L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3420 470 0 0 {name=l918 sig_type=std_logic lab=shift_foot_a}
+C {devices/lab_pin.sym} 3380 500 2 0 {name=l919 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 530 0 0 {name=l920 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 500 0 0 {name=l921 sig_type=std_logic lab=VSS}
+T {off lvt leakers keep each foot about 0.1 V under VN while its switch is off. The wide cascode's own leakage lifted it above VN at 70 C, so an undershoot of EN put 2.21 V on XMSHNa. Tens of pA in idle.} 3490 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 700 0 0 {name=MSHLEAKb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3420 670 0 0 {name=l922 sig_type=std_logic lab=shift_foot_b}
+C {devices/lab_pin.sym} 3380 700 2 0 {name=l923 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 730 0 0 {name=l924 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 700 0 0 {name=l925 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 900 0 0 {name=MHIGHDOWN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 870 0 0 {name=l926 sig_type=std_logic lab=TAP_HIGH_BOUNDARY}
+C {devices/lab_pin.sym} 3380 900 2 0 {name=l927 sig_type=std_logic lab=shift_foot_a}
+C {devices/lab_pin.sym} 3420 930 0 0 {name=l928 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 900 0 0 {name=l929 sig_type=std_logic lab=VSS}
+T {tap pull-downs, gated with the string's. A string discharged from its top couples each tap down by its own share of VDDIO, so taps that had not yet settled went to -0.3 V. Short, so the channel charge does not kick the taps when EN rises.} 3490 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1100 0 0 {name=MLOWDOWN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 1070 0 0 {name=l930 sig_type=std_logic lab=TAP_LOW_BOUNDARY}
+C {devices/lab_pin.sym} 3380 1100 2 0 {name=l931 sig_type=std_logic lab=shift_foot_a}
+C {devices/lab_pin.sym} 3420 1130 0 0 {name=l932 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3420 1100 0 0 {name=l933 sig_type=std_logic lab=VSS}

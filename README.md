@@ -45,7 +45,7 @@ In the same run the largest terminal voltage is 2.185 V on the driver bench, 2.1
 
 RST_N must stay low for at least 40 ms after both supplies are up. While reset is held the
 controller keeps the detector string and the VDD divider on, so that the string's taps settle;
-the slowest case is sf at 0 C and VDDIO 3.0 V (35.5 ms, det_settle, schematic). After RST_N
+the slowest case is sf at 0 C and VDDIO 3.0 V (36.5 ms, det_settle, schematic). After RST_N
 rises the controller counts both rings over 50 cycles of the 50 MHz clock and strobes the
 comparators on the VDDIO taps. It then raises compare_select, which switches the comparator
 inputs to the VDD divider's taps, and strobes again 10 cycles later. It looks the codes up,

@@ -70,13 +70,13 @@ C {devices/lab_pin.sym} 1220 330 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l39 lab=foot_b}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l40 lab=VSS}
 T {keepers hold each top node above VN less a threshold and each foot below VP plus a threshold against cascode leakage} 0 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 600 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 600 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 140 570 0 0 {name=l41 lab=VDDIO}
 C {devices/lab_pin.sym} 140 630 0 0 {name=l42 lab=top_a}
 C {devices/lab_pin.sym} 100 600 0 0 {name=l43 lab=VN}
 C {devices/lab_pin.sym} 140 600 0 0 {name=l44 lab=top_a}
 T {1/0.5 um, so a top node that an edge kick takes under its clamp is caught at VN less a threshold; off while the side is on} 100 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 570 0 0 {name=l45 lab=VDDIO}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l46 lab=top_b}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l47 lab=VN}
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 380 2430 0 0 {name=l204 lab=sense}
 C {devices/lab_pin.sym} 340 2400 0 0 {name=l205 lab=VDD}
 C {devices/lab_pin.sym} 380 2400 0 0 {name=l206 lab=VSS}
 T {keeps sense below VDD} 340 2445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 2400 0 0 {name=M49 L=0.5 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2400 0 0 {name=M49 L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 2370 0 0 {name=l207 lab=sense}
 C {devices/lab_pin.sym} 500 2430 0 0 {name=l208 lab=sense_foot}
 C {devices/lab_pin.sym} 460 2400 0 0 {name=l209 lab=VP}
@@ -271,10 +271,10 @@ C {devices/lab_pin.sym} 620 870 0 0 {name=l261 lab=out_center}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l262 lab=out_cascode}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l263 lab=out_center}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l264 lab=out_cascode}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 600 0 0 {name=C15 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 600 0 0 {name=C15 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 570 0 0 {name=l265 lab=top_b}
 C {devices/lab_pin.sym} 1320 630 0 0 {name=l266 lab=IN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 600 0 0 {name=C16 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 600 0 0 {name=C16 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 570 0 0 {name=l267 lab=top_a}
 C {devices/lab_pin.sym} 1440 630 0 0 {name=l268 lab=INB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2400 0 0 {name=C18 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}

@@ -260,32 +260,32 @@ C {devices/lab_pin.sym} 740 2100 0 0 {name=l180 lab=down_mid6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2100 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 2070 0 0 {name=l181 lab=down_mid6}
 C {devices/lab_pin.sym} 840 2130 0 0 {name=l182 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 960 300 0 0 {name=R1 L=0.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 960 300 0 0 {name=R1 L=1.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 270 0 0 {name=l191 lab=PAD}
 C {devices/lab_pin.sym} 960 330 0 0 {name=l192 lab=up_drain0}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l193 lab=VSS}
 T {about 107 Ohm, so the cascode drain sits I R above the pad while the pad is still low at the start of a rise; 5.73 um wide for the unit current, 0.6 um the shortest the kit draws DRC clean} 940 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 960 600 0 0 {name=R2 L=0.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 960 600 0 0 {name=R2 L=1.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 570 0 0 {name=l194 lab=PAD}
 C {devices/lab_pin.sym} 960 630 0 0 {name=l195 lab=up_drain1}
 C {devices/lab_pin.sym} 940 600 0 0 {name=l196 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 960 900 0 0 {name=R3 L=0.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 960 900 0 0 {name=R3 L=1.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 870 0 0 {name=l197 lab=PAD}
 C {devices/lab_pin.sym} 960 930 0 0 {name=l198 lab=up_drain2}
 C {devices/lab_pin.sym} 940 900 0 0 {name=l199 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 960 1200 0 0 {name=R4 L=0.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 960 1200 0 0 {name=R4 L=1.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 1170 0 0 {name=l200 lab=PAD}
 C {devices/lab_pin.sym} 960 1230 0 0 {name=l201 lab=up_drain3}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l202 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 960 1500 0 0 {name=R5 L=0.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 960 1500 0 0 {name=R5 L=1.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 1470 0 0 {name=l203 lab=PAD}
 C {devices/lab_pin.sym} 960 1530 0 0 {name=l204 lab=up_drain4}
 C {devices/lab_pin.sym} 940 1500 0 0 {name=l205 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 960 1800 0 0 {name=R6 L=0.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 960 1800 0 0 {name=R6 L=1.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 1770 0 0 {name=l206 lab=PAD}
 C {devices/lab_pin.sym} 960 1830 0 0 {name=l207 lab=up_drain5}
 C {devices/lab_pin.sym} 940 1800 0 0 {name=l208 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 960 2100 0 0 {name=R7 L=0.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 960 2100 0 0 {name=R7 L=1.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 2070 0 0 {name=l209 lab=PAD}
 C {devices/lab_pin.sym} 960 2130 0 0 {name=l210 lab=up_drain6}
 C {devices/lab_pin.sym} 940 2100 0 0 {name=l211 lab=VSS}

@@ -538,7 +538,7 @@ proc output_unit {k bit} {
         [list xoutput_XM5_$k nfet_01v8 0.42 1 1 VDDIO VN $up $up] \
         [list xoutput_XM1_$k pfet_01v8_lvt 48 0.6 12 $up PG$bit VDDIO VDDIO] \
         [list xoutput_XM2_$k pfet_01v8_lvt 435 0.35 87 xoutput_up_drain$k VP $up VDDIO] \
-        [list xoutput_XR_$k res_high_po_5p73 5.73 0.6 1 PAD - xoutput_up_drain$k VSS res] \
+        [list xoutput_XR_$k res_high_po_5p73 5.73 1.2 1 PAD - xoutput_up_drain$k VSS res] \
         [list xoutput_XM3_$k nfet_01v8_lvt 200 0.15 40 PAD VN $down $down] \
         [list xoutput_XM4_$k nfet_01v8 10 0.15 2 $down NG$bit VSS VSS] \
         [list xoutput_XM6_$k pfet_01v8_lvt 0.42 16 1 VSS VP $down $down]]
@@ -642,8 +642,8 @@ set shifter_devices {
     {XM21 nfet_01v8 0.42 0.15 1 foot_b vdd_missing VSS VSS}
     {XM44 nfet_01v8 3 2 1 VSS foot_a VSS VSS}
     {XM45 nfet_01v8 3 2 1 VSS foot_b VSS VSS}
-    {XM10 nfet_01v8 1 0.5 1 VDDIO VN top_b top_b}
-    {XM9 nfet_01v8 1 0.5 1 VDDIO VN top_a top_a}
+    {XM10 nfet_01v8 2 0.5 1 VDDIO VN top_b top_b}
+    {XM9 nfet_01v8 2 0.5 1 VDDIO VN top_a top_a}
     {XM3 nfet_01v8_lvt 20 0.15 4 cascode_a VN foot_a foot_a}
     {XM57 nfet_01v8_lvt 20 0.15 4 center_a center_a cascode_a cascode_a}
     {XM7 nfet_01v8_lvt 20 0.15 4 cascode_b VN foot_b foot_b}
@@ -657,7 +657,7 @@ set shifter_devices {
     {XM60 nfet_01v8_lvt 8 0.15 1 sense_mid sense_mid sense_cascode sense_cascode}
     {XM54 nfet_01v8_lvt 8 0.15 1 sense_cascode VN sense_low VSS}
     {XM48 nfet_01v8_lvt 8 0.15 1 sense_low VDD sense VSS}
-    {XM49 nfet_01v8 2 0.5 1 sense VP sense_foot VSS}
+    {XM49 nfet_01v8 6 0.5 1 sense VP sense_foot VSS}
     {XM53 nfet_01v8 2 0.15 1 sense_foot INB VSS VSS}
     {XM56 nfet_01v8 0.42 0.5 1 sense INB VSS VSS}
     {XM50 pfet_01v8 0.42 1 1 sense OFF VDD VDD}
@@ -683,7 +683,7 @@ set pbias_strings {VREF vset 12 vset VSS 12 VSS tail 14 VDDIO drop 31 VSS fb 18 
 # the VPS capacitors, {top bottom count}, 20 x 20 um each
 set shifter_capacitors {VDDIO VPS 6 VPS VSS 8}
 # the edge kicks and the sense capacitor, {name top bottom size}, placed in the row after the devices
-set shifter_row_capacitors {{XC18 sense_mid sense_low 4} {XC15 top_b IN 10} {XC16 top_a INB 10}}
+set shifter_row_capacitors {{XC18 sense_mid sense_low 4} {XC15 top_b IN 7} {XC16 top_a INB 7}}
 
 # an instance of a cell: its ports mapped to nets, and the rest prefixed with the instance name
 proc renamed {devices ports nets prefix} {

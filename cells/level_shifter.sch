@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 140 570 0 0 {name=l41 lab=VDDIO}
 C {devices/lab_pin.sym} 140 630 0 0 {name=l42 lab=top_a}
 C {devices/lab_pin.sym} 100 600 0 0 {name=l43 lab=VN}
 C {devices/lab_pin.sym} 140 600 0 0 {name=l44 lab=top_a}
-T {1/0.5 um, so a top node that an edge kick takes under its clamp is caught at VN less a threshold; off while the side is on} 100 660 0 0 0.15 0.15 {}
+T {2/0.5 um, so a top node that an edge kick takes under its clamp is caught at VN less a threshold on the drawn core too; off while the side is on} 100 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 570 0 0 {name=l45 lab=VDDIO}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l46 lab=top_b}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 140 2370 0 0 {name=l195 lab=VDDIO}
 C {devices/lab_pin.sym} 140 2430 0 0 {name=l196 lab=sense_top}
 C {devices/lab_pin.sym} 100 2400 0 0 {name=l197 lab=OUT}
 C {devices/lab_pin.sym} 140 2400 0 0 {name=l198 lab=VDDIO}
-T {replica of a pull-up switch, so the sense follows the switches across process and supplies; 10 um against the 2 um sink} 100 2445 0 0 0.15 0.15 {}
+T {replica of a pull-up switch, so the sense follows the switches across process and supplies; 10 um against the 6 um sink} 100 2445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 2400 0 0 {name=M47 L=0.6 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 2370 0 0 {name=l199 lab=sense_top}
 C {devices/lab_pin.sym} 260 2430 0 0 {name=l200 lab=sense_mid}
@@ -288,6 +288,6 @@ C {devices/lab_pin.sym} 1460 2700 0 0 {name=l274 lab=sense_cascode}
 T {lvt diodes in deep n-well, bulk on source: each low centre rests a threshold above ground, so the on side's latch cascode holds VPS plus its leakage source-gate voltage less that threshold} 1300 345 0 0 0.15 0.15 {}
 T {100 um, so OUT still slews once the pull-up is off} 580 945 0 0 0.15 0.15 {}
 T {8 um, so OUT falls fast once M15 is off} 460 945 0 0 0.15 0.15 {}
-T {edge kicks: IN lifts top_b and INB pulls top_a down as the a side switches, and the reverse on the other edge, so M15 and M1 are off before the stacks pull; about 0.6 V, under each top node's swing} 1300 645 0 0 0.15 0.15 {}
+T {edge kicks: IN lifts top_b and INB pulls top_a down as the a side switches, and the reverse on the other edge, so M15 and M1 are off before the stacks pull; 7 x 7 um, about 0.4 V, because the drawn latch's kick at 10 x 10 um took top_a 2.27 V under VDDIO} 1300 645 0 0 0.15 0.15 {}
 T {sense_mid rests a threshold over the cascode, so M47 starts from there when the replica turns on} 1420 2745 0 0 0.15 0.15 {}
 T {sense_low takes sense_mid with it when the sink turns on, so M54 stays under 2.15 V} 1660 2445 0 0 0.15 0.15 {}

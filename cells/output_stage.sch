@@ -264,7 +264,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 960 300 0 0 {name=R1 L=1.2 model=res_high_
 C {devices/lab_pin.sym} 960 270 0 0 {name=l191 lab=PAD}
 C {devices/lab_pin.sym} 960 330 0 0 {name=l192 lab=up_drain0}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l193 lab=VSS}
-T {about 107 Ohm, so the cascode drain sits I R above the pad while the pad is still low at the start of a rise; 5.73 um wide for the unit current, 0.6 um the shortest the kit draws DRC clean} 940 345 0 0 0.15 0.15 {}
+T {about 210 Ohm, so the cascode drain sits I R above the pad while the pad is still low at the start of a rise; 5.73 um wide for the unit current, 1.2 um long} 940 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 960 600 0 0 {name=R2 L=1.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 570 0 0 {name=l194 lab=PAD}
 C {devices/lab_pin.sym} 960 630 0 0 {name=l195 lab=up_drain1}

@@ -93,7 +93,7 @@ part of them inside the drawn core. The divider draws
 0.49 uA at 3.6 V (core_idle, ff, 70 C, schematic). Because the capacitors are split in the tap
 ratio, the taps follow the VDDIO ramp to within 13 mV and then settle to 1 mV of their levels in
 1.43 ms at ff, 70 C, 3.6 V and 0.84 ms at ss, 0 C, 3.0 V (core_bias_settle, schematic), well
-inside the reset low time. Each pull-up cascode reaches the pad through about 107 Ohm of poly, so
+inside the reset low time. Each pull-up cascode reaches the pad through about 210 Ohm of poly, so
 that the unit current's drop is taken off the cascode at the start of a rise.
 
 ## Running

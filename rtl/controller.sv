@@ -29,35 +29,36 @@ module controller (
     localparam logic [1:0] CLASS_NOMINAL = 2'd1;
     localparam logic [1:0] CLASS_HIGH = 2'd2;
 
-    // code table, fitted by benches/code_table.py to schematic runs: det_count at tt, ss, ff, sf
-    // and fs, VDD 1.62, 1.74, 1.86 and 1.98 V, 0 and 70 C; core_unit at the same points and VDDIO
-    // 3.0, 3.14, 3.3, 3.45 and 3.6 V; ctl_slew at codes 2, 4 and 7, VDD 1.62 and 1.98 V, VDDIO
-    // 3.0 and 3.6 V, 0 and 70 C for the slew model, and ctl_slew at the chosen codes of the cases
-    // nearest the edges of 0.6 to 1.0 V/ns. A reading on a class boundary is fitted in both
-    // classes, and the aim is 0.8 V/ns.
+    // code table, fitted by benches/code_table.py in make code-table on commit 72b342c to
+    // schematic runs: det_count at tt, ss, ff, sf and fs, VDD 1.62, 1.74, 1.86 and 1.98 V, 0 and
+    // 70 C; core_unit at the same points and VDDIO 3.0, 3.14, 3.3, 3.45 and 3.6 V; ctl_slew at
+    // codes 2, 4 and 7, VDD 1.62 and 1.98 V, VDDIO 3.0 and 3.6 V, 0 and 70 C for the slew model,
+    // and ctl_slew at the chosen codes of the 40 cases farthest from their aims. A reading on a
+    // class boundary is fitted in both classes; the rise aims at 0.8 V/ns and the fall at
+    // 0.84 V/ns, with a floor of 0.7 V/ns for the fall's delay.
 
     // ncode follows count_n, because the pull-down's gate drive is VDD like the ring's, with one
     // row per vdd class, which parts a fast part at low VDD from a slow one at high VDD
     localparam logic [143:0] N_THRESHOLDS = {
-        {8'd255, 8'd255, 8'd154, 8'd98, 8'd0, 8'd0},       // vdd high
-        {8'd255, 8'd255, 8'd156, 8'd115, 8'd0, 8'd0},      // vdd nominal
-        {8'd255, 8'd255, 8'd141, 8'd126, 8'd84, 8'd0}      // vdd low
+        {8'd255, 8'd255, 8'd170, 8'd113, 8'd0, 8'd0},  // vdd high
+        {8'd255, 8'd255, 8'd156, 8'd127, 8'd87, 8'd0},  // vdd nominal
+        {8'd255, 8'd255, 8'd255, 8'd126, 8'd90, 8'd72}  // vdd low
     };
 
     // pcode follows count_p + SKEW_WEIGHT/16 (count_p - count_n), one row per vddio and vdd
     // class, because the pull-up's drive follows VDDIO and not VDD, and count_p alone is
     // pulled by the NMOS speed at sf and fs
-    localparam int SKEW_WEIGHT = 20;
+    localparam int SKEW_WEIGHT = 16;
     localparam logic [431:0] P_THRESHOLDS = {
-        {8'd255, 8'd255, 8'd255, 8'd162, 8'd0, 8'd0},      // vddio high, vdd high
-        {8'd255, 8'd255, 8'd255, 8'd136, 8'd0, 8'd0},      // vddio high, vdd nominal
-        {8'd255, 8'd255, 8'd255, 8'd117, 8'd0, 8'd0},      // vddio high, vdd low
-        {8'd255, 8'd255, 8'd255, 8'd190, 8'd108, 8'd0},    // vddio nominal, vdd high
-        {8'd255, 8'd255, 8'd255, 8'd169, 8'd95, 8'd0},     // vddio nominal, vdd nominal
-        {8'd255, 8'd255, 8'd255, 8'd150, 8'd80, 8'd0},     // vddio nominal, vdd low
-        {8'd255, 8'd255, 8'd255, 8'd255, 8'd169, 8'd113},  // vddio low, vdd high
-        {8'd255, 8'd255, 8'd255, 8'd255, 8'd150, 8'd99},   // vddio low, vdd nominal
-        {8'd255, 8'd255, 8'd255, 8'd255, 8'd141, 8'd83}    // vddio low, vdd low
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd139, 8'd102},  // vddio high, vdd high
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd125, 8'd91},  // vddio high, vdd nominal
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd106, 8'd78},  // vddio high, vdd low
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd162, 8'd110},  // vddio nominal, vdd high
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd128, 8'd97},  // vddio nominal, vdd nominal
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd112, 8'd82},  // vddio nominal, vdd low
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd163, 8'd129},  // vddio low, vdd high
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd154, 8'd115},  // vddio low, vdd nominal
+        {8'd255, 8'd255, 8'd255, 8'd255, 8'd135, 8'd101}  // vddio low, vdd low
     };
 
 

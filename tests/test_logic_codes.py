@@ -17,7 +17,7 @@ def test_codes_known_answer(tmp_path):
     result = subprocess.run([sys.executable, "-m", "tb.codes", str(path)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split("\n")[:4] == ["5 5", "4 6", "4 7", "1 5"]
+    assert result.stdout.split("\n")[:4] == ["5 5", "4 7", "4 7", "1 7"]
 
     table = read_table(ROOT / "rtl" / "controller.sv")
     samples = read_samples(path)

@@ -34,16 +34,16 @@ names = ("low", "nominal", "high")
 
 def test_project_table_known_answer():
     table = read_table(RTL)
-    assert table.weight == 20
+    assert table.weight == 16
 
-    # 130 + floor(30 * 20 / 16) = 167, one under the nominal row's 169
-    assert table.metric(100, 130) == 167
+    # 130 + floor(30 * 16 / 16) = 160, above the nominal row's 128 and under its 255s
+    assert table.metric(100, 130) == 160
     assert table.pcode(100, 130, 1, 1) == 5
-    assert table.metric(130, 100) == 62
-    assert table.pcode(130, 100, 1, 1) == 6
+    assert table.metric(130, 100) == 70
+    assert table.pcode(130, 100, 1, 1) == 7
 
-    # 156 and 115 lie above 120 in the nominal row, 98 not in the high one
-    assert table.ncode(120, 1) == 4
+    # 156 and 127 lie above 120 in the nominal row, 113 not in the high one
+    assert table.ncode(120, 1) == 5
     assert table.ncode(120, 2) == 4
     assert table.ncode(97, 2) == 5
     assert table.ncode(83, 0) == 6

@@ -8,8 +8,11 @@ XM16) and their latch cascodes (pbias XM2, XM6). It sets
 
 where k is 31/36 and Vsg is the source-gate voltage of one lvt PMOS diode. The drop therefore
 does not follow VDDIO, and it follows process and temperature through one lvt threshold only.
-The cell is a schematic leaf (cells/pbias.sch) and is not yet instantiated in driver_core or
-driver_top.
+The cell is a schematic leaf (cells/pbias.sch) instantiated inside driver_core, which takes VREF
+as a port, and it is drawn with the core by layout/driver_core.tcl: its transistors after the
+three shifters in the core's upper device row, and its six resistor strings as snakes of 50 um
+res_high_po stripes in a row of their own, the drop and sense strings side by side. Its own rows
+simulate the schematic, and the core's benches simulate it extracted.
 
 Ports
 -----

@@ -83,7 +83,7 @@ Each change is listed with the run that showed the need. All runs are of the sch
        after compare_select rises, and calibration takes 1.41 us (ctl_cosim).
    * - Pull-up code
      - from both counts and the class
-     - from count_p plus 20/16 of (count_p less count_n), one row of thresholds per VDDIO class
+     - from count_p plus 16/16 of (count_p less count_n), one row of thresholds per VDDIO class
        and VDD class; the pull-down code has one row per VDD class (benches/code_table.py).
    * - Extracted core
      - the extracted core replaces driver_core and its wire-load estimates go
@@ -103,3 +103,12 @@ Each change is listed with the run that showed the need. All runs are of the sch
        passive clamp, which holds VDDIO less VPS at 1.40 to 1.88 V with VDDIO alone
        (pbias_powerup) and whose current the loop takes out of the sink in operation
        (doc/pbias.rst).
+   * - Pull-up cascode at the first rise
+     - a soft start of the pull-up current or a well drive in the break-before-make gap
+     - each pull-up cascode drains to the pad through about 210 Ohm of res_high_po (5.73 by 1.2
+       um), because the soft start cost delay without reaching the aim and the well drive lagged
+       up_mid (doc/failures/stress_first_rise_soft_start.md)
+   * - Level shifter latch
+     - a current-limited or pulsed latch
+     - MIM edge kicks (7 by 7 um) from the opposite input turn the latch's pull-ups off before the
+       stacks pull (doc/failures/shifter_latch_fight.md, doc/failures/shifter_extracted_fall.md)

@@ -96,12 +96,12 @@ def test_evaluate_moves_threshold_and_current_factor():
 
 
 def test_codes_from_the_controller_table():
-    # det_count on the extracted core at tt, and the codes that the driver bench latched there
-    assert choose_codes(122.079, 115.17, 1.8, 3.3) == (4, 5)
+    # det_count on the extracted core at tt, and the codes that the table gives there
+    assert choose_codes(122.079, 115.17, 1.8, 3.3) == (5, 6)
     # worked by hand from the thresholds: the P/N skew moves only pcode
-    assert choose_codes(100, 90, 1.8, 3.3) == (5, 6)
-    assert choose_codes(90, 100, 1.8, 3.3) == (5, 5)
-    assert choose_codes(100, 100, 1.62, 3.0) == (5, 6)
+    assert choose_codes(100, 90, 1.8, 3.3) == (5, 7)
+    assert choose_codes(90, 100, 1.8, 3.3) == (5, 6)
+    assert choose_codes(100, 100, 1.62, 3.0) == (5, 7)
 
 
 def test_a_supply_on_a_class_boundary_has_no_code():

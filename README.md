@@ -75,7 +75,7 @@ Each class is decoded from (above_high_boundary, above_low_boundary) as 00 low, 
 | VDD nominal to high | tap 29 of the divider | 1.86 V |
 
 NCODE follows the ring_n count, with one row of thresholds for each VDD class. PCODE follows
-count_p plus 20/16 of (count_p less count_n), which takes out the NMOS part of ring_p's count,
+count_p plus 16/16 of (count_p less count_n), which takes out the NMOS part of ring_p's count,
 with one row of thresholds for each VDDIO class and VDD class. The thresholds were fitted by
 benches/code_table.py to schematic runs over the five processes, VDD 1.62 to 1.98 V, VDDIO 3.0 to
 3.6 V and 0 and 70 C, and the runs are named beside them in rtl/controller.sv.
@@ -148,7 +148,7 @@ temperature for each process, fitted by tb/fit_rings.py to det_count runs on the
 ss, ff, sf and fs, VDD 1.62 and 1.98 V, 0 and 70 C (20 runs, listed in tb/ring_counts.json). The
 expected codes use the thresholds and skew weight read out of rtl/controller.sv, each row found by
 the class names in its comment, and the lookup of benches/code_table.py: the code is 1 plus the
-number of thresholds above the metric, and the pull-up metric is count_p + 20/16 (count_p - count_n)
+number of thresholds above the metric, and the pull-up metric is count_p + SKEW_WEIGHT/16 (count_p - count_n), with SKEW_WEIGHT read from the RTL (16 now),
 in integer arithmetic, clamped to 0 to 255.
 
 | Samples | Number | Content |

@@ -196,6 +196,8 @@ Planted fault
 tests/faults/output_weight_swap.patch labels the third and fourth output units with bit 1 in the
 schematic and in the layout script alike, so the code bits switch 1, 4 and 2 units and layout and
 schematic still match. The unit runs are at code 1 and see no change, so the model keeps 1, 2 and
-4. In a copy with the patch applied and ``make cells build/layout/driver_core.spice``, the model
-bench at tt gave a core rise of 0.443 V/ns against the model's 0.710 V/ns (60.3%) and a core fall of
-0.351 V/ns against 0.706 V/ns (101.1%), so model_slew_rise fails.
+4. The fault was caught while the typical corner calibrated to pcode 5. With the refitted table
+the typical corner calibrates to pcode 6, which switches bits 1 and 2 and so six units with or
+without the fault, and the whole signoff run of commit 107008d did not catch it. The fault stays
+in as a listed miss (signoff/pending); a form that rotates the three bits would change every code
+from 1 to 6.

@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 860 270 0 0 {name=l25 lab=cascode_b}
 C {devices/lab_pin.sym} 860 330 0 0 {name=l26 lab=foot_b}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l27 lab=VN}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l28 lab=foot_b}
-C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 300 0 0 {name=M8 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 270 0 0 {name=l29 lab=foot_b}
 C {devices/lab_pin.sym} 980 330 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l31 lab=INB}
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 1180 2400 0 0 {name=l233 lab=VN}
 C {devices/lab_pin.sym} 1220 2400 0 0 {name=l234 lab=sense_top}
 T {keeper in deep n-well, bulk on sense_top, holds sense_top near VN less a threshold while the replica is off; 8 um long, because sense_top set higher makes M47 leak into the sink} 1180 2445 0 0 0.15 0.15 {}
 T {4.8 um: with the kick the latch no longer fights its input, so the b side can charge M15's gate fast} 580 345 0 0 0.15 0.15 {}
-T {2 um feet: enough for the drawn latch loads; wider ones pull the centers under ground on an edge} 460 375 0 0 0.15 0.15 {}
+T {6 um b foot, so top_b falls and M15 lets PG go early on a falling edge; the a foot is 2 um, so the pull-up turns on no sooner} 460 375 0 0 0.15 0.15 {}
 T {48 um, so PG is released within the sense wait without loading top_b past the rise delay} 100 985 0 0 0.15 0.15 {}
 T {wide, so sense sits near VDD less a threshold while the replica conducts} 340 2460 0 0 0.15 0.15 {}
 T {lvt, so OFF rises only once sense falls well under that level} 700 2445 0 0 0.15 0.15 {}

@@ -100,12 +100,12 @@ C {devices/lab_pin.sym} 1340 570 0 0 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 1340 630 0 0 {name=l98 lab=up_b}
 C {devices/lab_pin.sym} 1300 600 0 0 {name=l99 lab=OE}
 C {devices/lab_pin.sym} 1340 600 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 600 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 600 0 0 {name=M22 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 570 0 0 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 1460 630 0 0 {name=l102 lab=up_b}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l103 lab=DIN}
 C {devices/lab_pin.sym} 1460 600 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=M23 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=M23 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 570 0 0 {name=l105 lab=up}
 C {devices/lab_pin.sym} 1580 630 0 0 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 1540 600 0 0 {name=l107 lab=up_b}
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 980 1170 0 0 {name=l145 lab=PIB0}
 C {devices/lab_pin.sym} 980 1230 0 0 {name=l146 lab=PIB0_stack1}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l147 lab=up}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l148 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1200 0 0 {name=M33 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1200 0 0 {name=M33 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1170 0 0 {name=l149 lab=VDD}
 C {devices/lab_pin.sym} 1100 1230 0 0 {name=l150 lab=PIB0}
 C {devices/lab_pin.sym} 1060 1200 0 0 {name=l151 lab=up}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 980 1470 0 0 {name=l193 lab=PIB1}
 C {devices/lab_pin.sym} 980 1530 0 0 {name=l194 lab=PIB1_stack1}
 C {devices/lab_pin.sym} 940 1500 0 0 {name=l195 lab=up}
 C {devices/lab_pin.sym} 980 1500 0 0 {name=l196 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1500 0 0 {name=M45 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1500 0 0 {name=M45 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1470 0 0 {name=l197 lab=VDD}
 C {devices/lab_pin.sym} 1100 1530 0 0 {name=l198 lab=PIB1}
 C {devices/lab_pin.sym} 1060 1500 0 0 {name=l199 lab=up}
@@ -285,7 +285,7 @@ C {devices/lab_pin.sym} 980 1770 0 0 {name=l241 lab=PIB2}
 C {devices/lab_pin.sym} 980 1830 0 0 {name=l242 lab=PIB2_stack1}
 C {devices/lab_pin.sym} 940 1800 0 0 {name=l243 lab=up}
 C {devices/lab_pin.sym} 980 1800 0 0 {name=l244 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1800 0 0 {name=M57 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1800 0 0 {name=M57 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1770 0 0 {name=l245 lab=VDD}
 C {devices/lab_pin.sym} 1100 1830 0 0 {name=l246 lab=PIB2}
 C {devices/lab_pin.sym} 1060 1800 0 0 {name=l247 lab=up}
@@ -337,4 +337,6 @@ C {devices/lab_pin.sym} 940 300 0 0 {name=l283 lab=OFF2}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l284 lab=VDD}
 T {and of the three release flags; down is a nor of its inverse and the data request, one stage after the flags} 340 375 0 0 0.15 0.15 {}
 T {PIB nand pull-down and PI inverter widened, because each line now also drives a shifter's 0.2 pF edge kick} 820 1245 0 0 0.15 0.15 {}
-T {wider, for the three wider PIB nands} 1540 645 0 0 0.15 0.15 {}
+T {6 um, so up falls fast into the three PIB nands and the pull-up is released early} 1540 645 0 0 0.15 0.15 {}
+T {4 um, so up_b rises fast on a falling DIN} 1420 675 0 0 0.15 0.15 {}
+T {8 um, so PIB rises fast into its edge kick and the shifter's 6 um b foot} 1060 1275 0 0 0.15 0.15 {}

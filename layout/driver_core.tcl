@@ -581,8 +581,8 @@ set predriver_devices {
     {XM19 nfet_01v8 2 0.15 1 up_b_stack1 OE VSS VSS}
     {XM20 nfet_01v8 2 0.15 1 up_b DIN up_b_stack1 VSS}
     {XM21 pfet_01v8 2 0.15 1 up_b OE VDD VDD}
-    {XM22 pfet_01v8 2 0.15 1 up_b DIN VDD VDD}
-    {XM23 nfet_01v8 3 0.15 1 up up_b VSS VSS}
+    {XM22 pfet_01v8 4 0.15 1 up_b DIN VDD VDD}
+    {XM23 nfet_01v8 6 0.15 1 up up_b VSS VSS}
     {XM24 pfet_01v8 6 0.15 1 up up_b VDD VDD}
     {XM65 nfet_01v8 2 2 1 VSS up_b VSS VSS}
     {XM25 nfet_01v8 3 0.15 1 NG0_b_stack1 NCODE0 VSS VSS}
@@ -593,7 +593,7 @@ set predriver_devices {
     {XM30 pfet_01v8 1.26 0.15 1 NG0 NG0_b VDD VDD}
     {XM31 nfet_01v8 4 0.15 1 PIB0_stack1 PCODE0 VSS VSS}
     {XM32 nfet_01v8 4 0.15 1 PIB0 up PIB0_stack1 VSS}
-    {XM33 pfet_01v8 4 0.15 1 PIB0 up VDD VDD}
+    {XM33 pfet_01v8 8 0.15 1 PIB0 up VDD VDD}
     {XM34 pfet_01v8 4 0.15 1 PIB0 PCODE0 VDD VDD}
     {XM35 nfet_01v8 3 0.15 1 PI0 PIB0 VSS VSS}
     {XM36 pfet_01v8 8 0.15 1 PI0 PIB0 VDD VDD}
@@ -605,7 +605,7 @@ set predriver_devices {
     {XM42 pfet_01v8 2.5 0.15 1 NG1 NG1_b VDD VDD}
     {XM43 nfet_01v8 4 0.15 1 PIB1_stack1 PCODE1 VSS VSS}
     {XM44 nfet_01v8 4 0.15 1 PIB1 up PIB1_stack1 VSS}
-    {XM45 pfet_01v8 4 0.15 1 PIB1 up VDD VDD}
+    {XM45 pfet_01v8 8 0.15 1 PIB1 up VDD VDD}
     {XM46 pfet_01v8 4 0.15 1 PIB1 PCODE1 VDD VDD}
     {XM47 nfet_01v8 3 0.15 1 PI1 PIB1 VSS VSS}
     {XM48 pfet_01v8 8 0.15 1 PI1 PIB1 VDD VDD}
@@ -617,7 +617,7 @@ set predriver_devices {
     {XM54 pfet_01v8 5 0.15 1 NG2 NG2_b VDD VDD}
     {XM55 nfet_01v8 4 0.15 1 PIB2_stack1 PCODE2 VSS VSS}
     {XM56 nfet_01v8 4 0.15 1 PIB2 up PIB2_stack1 VSS}
-    {XM57 pfet_01v8 4 0.15 1 PIB2 up VDD VDD}
+    {XM57 pfet_01v8 8 0.15 1 PIB2 up VDD VDD}
     {XM58 pfet_01v8 4 0.15 1 PIB2 PCODE2 VDD VDD}
     {XM59 nfet_01v8 3 0.15 1 PI2 PIB2 VSS VSS}
     {XM60 pfet_01v8 8 0.15 1 PI2 PIB2 VDD VDD}
@@ -636,7 +636,7 @@ set shifter_devices {
     {XM1 pfet_01v8 2.4 0.15 1 top_a top_b VDDIO VDDIO}
     {XM5 pfet_01v8 4.8 0.15 1 top_b top_a VDDIO VDDIO}
     {XM4 nfet_01v8 2 0.15 1 foot_a IN VSS VSS}
-    {XM8 nfet_01v8 2 0.15 1 foot_b INB VSS VSS}
+    {XM8 nfet_01v8 6 0.15 1 foot_b INB VSS VSS}
     {XM18 nfet_01v8 8 0.15 1 out_foot IN VSS VSS}
     {XM20 nfet_01v8 0.42 0.15 1 vdd_missing VDD VSS VSS}
     {XM21 nfet_01v8 0.42 0.15 1 foot_b vdd_missing VSS VSS}

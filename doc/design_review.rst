@@ -245,3 +245,24 @@ it past 7 ns at three crossings (doc/failures/shifter_io_high_fast_pmos.md). Wit
 (doc/failures/stress_io_high_clamp_bias.md, doc/failures/stress_io_high_cascode_well.md); both
 need a part that the driver does not have, a voltage reference for VPS or a well drive for the
 output cascodes. The row stress_settled_io_high and the crossings' stress misses stay open.
+
+Third review
+------------
+
+The third review's cases are DR23 to DR28. Their rows are not written yet (signoff/pending),
+except the one below, whose figures are from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR26
+     - Falling edge 7.55 ns at ss, VDD 1.62 V, VDDIO 3.6 V, 70 C: the pull-up's release takes 4.4 ns.
+     - high
+     - Release path widened: predriver XM22, XM23 and PIB pull-ups, level_shifter XM8.
+     - Rows delay_low_vdd_hot, delay_low_vdd_cold, delay_low_supplies_hot (driver bench).

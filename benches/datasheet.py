@@ -17,12 +17,12 @@ LOGIC_BENCHES = {"logic": "RTL in Icarus", "flow": "routed controller"}
 EDGE_WINDOW = (2215e-9, 2275e-9)
 
 PINS = [
-    ("PAD", "output", "VDDIO", "pad, 20 pF load in every bench"),
+    ("PAD", "output", "VDDIO", "pad, 20 pF load in every bench. While VDDIO is up and VDD is absent the pull-up can drive PAD to VDDIO, at slow silicon for as long as VDD stays away. PAD is at high impedance only once VDD is up and RST_N is low"),
     ("DIN", "input", "VDD", "data"),
     ("CLK", "input", "VDD", "50 MHz bench clock, counts the rings during calibration"),
     ("RST_N", "input", "VDD", "reset, low for at least 40 ms after both supplies are up"),
     ("VREF", "input", "analog", "1.50 V reference from a 10 kOhm source, for the comparators and the shifter bias; must be present whenever the driver is enabled"),
-    ("DONE", "output", "VDD", "calibration finished, driver enabled"),
+    ("DONE", "output", "VDD", "calibration finished, driver enabled; the codes are then held until the next reset and do not follow VDD, VDDIO or temperature, so the driver must be reset after they move (the README's Operation section)"),
     ("NCODE[2:0]", "output", "VDD", "pull-down code, 1 to 7"),
     ("PCODE[2:0]", "output", "VDD", "pull-up code, 1 to 7"),
     ("VDD", "supply", "", "1.62 to 1.98 V"),
@@ -150,6 +150,16 @@ def crossings_summary(path):
     if not paragraph:
         raise DatasheetError(f"{path} has no opening paragraph")
     return " ".join(paragraph)
+
+
+def crossing_rows_lines(rows, pending):
+    """Where the record is not of this circuit, the rows of the driver bench that run at crossings."""
+    if "crossings_incomplete" not in pending:
+        return []
+    names = [name for name, row in rows.items() if row.get("at") and row["figure"].startswith("driver.")]
+    covered = f" On this circuit the rows {', '.join(names)} of the table above run the driver bench at crossings." if names else ""
+    return [f"That record is of an earlier circuit and does not hold for this one until `make crossings` is rerun "
+            f"(signoff/pending, crossings_incomplete).{covered}", ""]
 
 
 def margin_text(row, margin):
@@ -373,6 +383,7 @@ def main(argv=None):
         "The crossings of the specification's ranges beyond the five corners are recorded in doc/crossings.rst, "
         f"which opens as follows. {crossings_summary(doc / 'crossings.rst')}",
         "",
+        *crossing_rows_lines(load_rows(root / "signoff" / "jarrah.toml"), pending),
         "Mismatch rows (comparator offset, VDDIO and VDD class boundaries, PG low level) run 16 fixed-seed samples "
         "in the signoff run and appear in the table above.",
         "",

@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 500 870 0 0 {name=l77 lab=out_foot}
 C {devices/lab_pin.sym} 500 930 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 460 900 0 0 {name=l79 lab=IN}
 C {devices/lab_pin.sym} 500 900 0 0 {name=l80 lab=VSS}
-T {with VDD absent the b foot is held low, so OUT rests at VDDIO and the pull-up stays off} 0 1110 0 0 0.2 0.2 {}
+T {with VDD absent M21 pulls the b foot low against the latch: OUT reaches VDDIO within about 50 us at ff, but at ss it stays near VN less a threshold, with the pull-up on, until VDD is up} 0 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 120 1200 0 0 {name=M19 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 140 1170 0 0 {name=l81 lab=VN}
 C {devices/lab_pin.sym} 140 1230 0 0 {name=l82 lab=vdd_missing}

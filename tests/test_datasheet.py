@@ -63,3 +63,15 @@ def test_crossings_summary_is_the_opening_paragraph(tmp_path):
     assert datasheet.crossings_summary(record) == "Runs of make crossings on commit abc1234. Second line."
     with pytest.raises(datasheet.DatasheetError):
         datasheet.crossings_summary(tmp_path / "missing.rst")
+
+
+def test_crossing_rows_named_only_while_the_record_is_stale():
+    rows = {
+        "delay": {"figure": "driver.delay"},
+        "delay_low_vdd_hot": {"figure": "driver.delay", "at": {"vdd": 1.62}},
+        "stress_window": {"figure": "core_stress.stress", "at": {"vddio": [3.0, 3.6]}},
+    }
+    lines = datasheet.crossing_rows_lines(rows, {"crossings_incomplete": "stopped early"})
+    assert "delay_low_vdd_hot" in lines[0]
+    assert "stress_window" not in lines[0] and "rows delay," not in lines[0]
+    assert datasheet.crossing_rows_lines(rows, {}) == []

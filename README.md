@@ -52,10 +52,13 @@ comparators on the VDDIO taps. It then raises compare_select, which switches the
 inputs to the VDD divider's taps, and strobes again 10 cycles later. It looks the codes up,
 switches the rings, the string and the divider off, and raises DONE and the output enable,
 1.41 us after the release (ctl_cosim and the driver bench, schematic).
+The codes are held until the next reset and do not follow VDD, VDDIO or temperature. The rows
+hold after a calibration at the conditions of use, so the driver must be reset again (RST_N low
+for the minimum reset low time) after VDD, VDDIO or the temperature moves.
 
 | Port | Direction | Description |
 |---|---|---|
-| PAD | output | pad, loaded by 20 pF in every bench |
+| PAD | output | pad, loaded by 20 pF in every bench. While VDDIO is up and VDD is absent the pull-up can drive PAD to VDDIO, at slow silicon for as long as VDD stays away. PAD is at high impedance only once VDD is up and RST_N is low. |
 | DIN | input | data, VDD domain |
 | CLK | input | 50 MHz reference clock |
 | RST_N | input | active-low reset; calibration starts at its release |

@@ -128,9 +128,10 @@ Results
 -------
 
 Model against the extracted core (Magic extraction with merged fingers; bias divider and rings
-from their schematics), runs ``signoff sim signoff/jarrah.toml model --corner X`` of this revision.
-Slews are in V/ns and errors in percent. The codes are those that the driver bench latched on the
-extracted core at tt, ss and ff.
+from their schematics), from the model bench at the five corners that ``make mc`` ran after the
+whole signoff run of commit d790a24. Slews are in V/ns and errors in percent. The codes are those
+that the controller's table gives for the corner's ring counts and classes, the same that the
+driver bench latched there.
 
 .. list-table::
    :header-rows: 1
@@ -145,50 +146,53 @@ extracted core at tt, ss and ff.
      - Fall, model
      - Error
    * - tt
-     - 4, 5
-     - 0.700
-     - 0.685
-     - 2.1
-     - 0.705
-     - 0.708
-     - 0.4
+     - 5, 6
+     - 0.701
+     - 0.641
+     - 8.5
+     - 0.847
+     - 0.877
+     - 3.5
    * - ss
      - 6, 7
-     - 0.750
-     - 0.733
-     - 2.3
-     - 0.821
-     - 0.827
-     - 0.7
+     - 0.665
+     - 0.610
+     - 8.3
+     - 0.783
+     - 0.812
+     - 3.8
    * - ff
-     - 3, 4
-     - 0.747
-     - 0.739
-     - 1.1
-     - 0.776
-     - 0.778
-     - 0.2
+     - 3, 5
+     - 0.756
+     - 0.698
+     - 7.7
+     - 0.754
+     - 0.772
+     - 2.4
    * - sf
-     - 4, 6
-     - 0.741
-     - 0.728
-     - 1.7
-     - 0.758
-     - 0.764
-     - 0.7
+     - 4, 7
+     - 0.682
+     - 0.583
+     - 14.5
+     - 0.731
+     - 0.755
+     - 3.3
    * - fs
      - 5, 5
-     - 0.701
-     - 0.686
-     - 2.2
-     - 0.819
-     - 0.821
-     - 0.3
+     - 0.683
+     - 0.655
+     - 4.1
+     - 0.788
+     - 0.810
+     - 2.9
 
-The rows model_slew_rise and model_slew_fall hold the errors at tt to 15%. The model's delays are
-0.07 to 0.20 ns shorter than the core's at every corner, because its current does not wait for the
-middle nodes to charge. A run at one corner takes about 65 s of CPU time in the command and about
-110 s with signoff's own preparation.
+The rows model_slew_rise and model_slew_fall hold the errors at tt to 15%. The model's rise slew
+is 4 to 15% low at every corner, most at sf, where the error nears the 15% that the rows apply at
+tt; on the core of commit 97b0735 the model bench gave 7.9% at tt. The model's fall delays are
+0.20 to 0.28 ns shorter than the core's, because its current does not wait for the middle nodes
+to charge, and its rise delays are within 0.12 ns of the core's except at sf (0.33 ns longer).
+A run at one corner takes about 3 minutes of CPU time with signoff's own preparation (tt, core
+of commit 97b0735, alone on the machine).
 
 Planted fault
 -------------

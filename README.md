@@ -30,17 +30,17 @@ Steps 1, 2, 4 and 6).
 
 ## Results
 
-The figures of record are in doc/datasheet.md, which `make datasheet` writes from the whole signoff run of commit cd7c3cc on a clean clone (SIGNOFF OPEN for jarrah, with only stress_settled_io_high open, and SIGNOFF PASS for driver_core). The driver, power-up, idle, power and core benches simulate the extracted driver core with the other blocks as schematics.
+The figures of record are in doc/datasheet.md, which `make datasheet` writes from the whole signoff run of commit d790a24 on a clean clone (SIGNOFF OPEN for jarrah, with only items of `signoff/pending` open, and SIGNOFF PASS for driver_core). The driver, power-up, idle, power and core benches simulate the extracted driver core with the other blocks as schematics.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| rise slew into 20 pF (V/ns) | 0.5 to 1.2 | 0.70 | 0.75 | 0.75 | 0.74 | 0.70 |
-| fall slew into 20 pF (V/ns) | 0.5 to 1.2 | 0.70 | 0.82 | 0.77 | 0.76 | 0.81 |
-| input-to-pad delay (ns) | at most 7 | 5.97 | 6.69 | 5.24 | 5.71 | 6.14 |
-| codes (NCODE, PCODE) | | 4, 5 | 6, 7 | 3, 4 | 4, 6 | 5, 5 |
+| rise slew into 20 pF (V/ns) | 0.5 to 1.2 | 0.70 | 0.66 | 0.76 | 0.68 | 0.68 |
+| fall slew into 20 pF (V/ns) | 0.5 to 1.2 | 0.84 | 0.78 | 0.75 | 0.73 | 0.78 |
+| input-to-pad delay (ns) | at most 7 | 4.80 | 5.67 | 4.61 | 5.03 | 5.05 |
+| codes (NCODE, PCODE) | | 5, 6 | 6, 7 | 3, 5 | 4, 7 | 5, 5 |
 
-In the same run the largest terminal voltage is 2.185 V on the driver bench, 2.196 V at power-up and 2.198 V on core_stress, all at ff, so the stress margins are thin. Idle current at ff, 70 C and top supplies is 5.60 uA (limit 6 uA), average power at tt 9.18 mW (limit 12 mW), and calibration takes 1.41 us. The model's slews are within 2.2% (rise) and 0.4% (fall) of the extracted core at tt. The controller's testbench and reset test report no failure and no unknown output, and the routed controller has no violation, with 0.27 ns setup and 0.20 ns hold slack as its worst. The signoff bench mc runs the model Monte Carlo (200 samples) on the fits of `make mc-fits`, keeps every calibrated edge within 0.5 to 1.2 V/ns and gives a spread ratio of 0.76 against the stretch row's 0.5. doc/crossings.rst runs the driver bench and core_stress on the extracted core, and the detector benches on schematics, at 28 crossings of the ranges (runs of commit 780a3c0, whose circuit is that of cd7c3cc): slew, delay (at most 6.99 ns) and bit errors hold at all of them, and the stress limit is missed only with VDDIO at 3.41 V or above. doc/margins.rst gives the break-before-make margins at code 7 at the 40 ends of the ranges, on the schematic and the extracted core of the same circuit (runs of commit 20b5b6c). Open items are in `signoff/pending`.
+In the same run the delay with VDD at 1.62 V is 6.30 ns at ss and 6.29 ns at tt with VDDIO 3.6 V and 70 C, 5.98 ns at ss, 3.6 V, 0 C and 5.97 ns at ss, 3.0 V, 70 C, each the falling edge (rows delay_low_vdd_hot, delay_low_vdd_cold and delay_low_supplies_hot). The largest terminal voltage is 2.17 V on the driver bench and 2.177 V on core_stress, both at ff, while core_stress at sf with VDDIO 3.6 V (2.223 V) and the power-up bench at ff with VDDIO first (2.378 V) miss the 2.2 V limit and stand in `signoff/pending`. Idle current at ff, 70 C and top supplies is 5.19 uA (limit 6 uA), average power at tt 9.23 mW (limit 12 mW), and calibration takes 1.41 us. The model's slews are within 8.5% (rise) and 3.5% (fall) of the extracted core at tt. The controller's testbench and reset test report no failure and no unknown output, and the routed controller has no violation, with 0.105 ns setup and 0.206 ns hold slack as its worst. `make mc N=200`, run after the signoff run, gives a spread ratio of 0.45 against the stretch row's 0.5 (model). doc/crossings.rst runs the driver bench and core_stress on the extracted core, and the detector benches on schematics, at 28 crossings of the ranges. It is the record of an earlier circuit (runs of commit 780a3c0) and does not hold for this one until a crossings run of the current circuit replaces it; of this circuit, only the delay rows above run the driver bench at crossings, and at ss, 1.62 V, 3.6 V, 0 C that run puts 2.219 V on a pull-up switch after the output enable (`signoff/pending`). doc/margins.rst gives the break-before-make margins at code 7 at the 40 ends of the ranges for an earlier circuit too (runs of commit 20b5b6c). Open items are in `signoff/pending`.
 
 ## Operation
 
@@ -212,9 +212,8 @@ of the bench `flow` in `signoff/jarrah.toml`.
 | `setup_slack = X`, twice | worst setup slack in ns at the slow, then the fast corner, 5% derate |
 | `hold_slack = X`, twice | worst hold slack in ns at the slow, then the fast corner, 5% derate |
 
-`make flow` on the routed and extracted controller gave 0 violations, setup slack 0.273 and 2.578 ns
-and hold slack 0.684 and 0.204 ns at the slow and fast corners, and the signoff run of cd7c3cc the
-same worst figures (0.273 and 0.204 ns). Its constraints, corners and figures are in
+The signoff run of d790a24 routed the controller with 0 violations, setup slack 0.105 and 2.544 ns
+and hold slack 0.689 and 0.206 ns at the slow and fast corners. Its constraints, corners and figures are in
 `doc/flow.rst`.
 
 

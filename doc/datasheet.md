@@ -8,12 +8,12 @@ jarrah-drive is a slew-controlled 3.3 V output driver on SKY130, built only from
 
 | Pin | Direction | Domain | Description |
 |---|---|---|---|
-| PAD | output | VDDIO | pad, 20 pF load in every bench |
+| PAD | output | VDDIO | pad, 20 pF load in every bench. While VDDIO is up and VDD is absent the pull-up can drive PAD to VDDIO, at slow silicon for as long as VDD stays away. PAD is at high impedance only once VDD is up and RST_N is low |
 | DIN | input | VDD | data |
 | CLK | input | VDD | 50 MHz bench clock, counts the rings during calibration |
 | RST_N | input | VDD | reset, low for at least 40 ms after both supplies are up |
-| VREF | input | analog | 1.5 V comparator reference |
-| DONE | output | VDD | calibration finished, driver enabled |
+| VREF | input | analog | 1.50 V reference from a 10 kOhm source, for the comparators and the shifter bias; must be present whenever the driver is enabled |
+| DONE | output | VDD | calibration finished, driver enabled; the codes are then held until the next reset and do not follow VDD, VDDIO or temperature, so the driver must be reset after they move (the README's Operation section) |
 | NCODE[2:0] | output | VDD | pull-down code, 1 to 7 |
 | PCODE[2:0] | output | VDD | pull-up code, 1 to 7 |
 | VDD | supply |  | 1.62 to 1.98 V |
@@ -22,54 +22,71 @@ jarrah-drive is a slew-controlled 3.3 V output driver on SKY130, built only from
 
 ## Rows of the specification
 
-Every row below is judged by signoff. The column From says whether a figure comes from the model, the schematic or the extracted core, and the run that made it (signoff run of cd7c3cc). Rows on the driver, power-up, idle, power and core benches simulate the extracted driver core with the other blocks as schematics. A margin is the distance to the nearest limit in percent of that limit.
+Every row below is judged by signoff. The column From says whether a figure comes from the model, the schematic or the extracted core, and the run that made it (signoff run of d790a24). Rows on the driver, power-up, idle, power and core benches simulate the extracted driver core with the other blocks as schematics. A margin is the distance to the nearest limit in percent of that limit.
 
 | Row | Limit | Worst | Margin | Where | From | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors at the pad after calibration | at most 0 bits | 0 bits | 0 | tt | extracted core, signoff run of cd7c3cc | met |
-| PRBS7 bit errors at the pad after calibration, every corner | at most 0 bits | 0 bits | 0 | tt | extracted core, signoff run of cd7c3cc | met |
-| 20 to 80% rise slew into 20 pF after calibration, slowest and fastest edge | 0.5 to 1.2 V/ns | 0.751 V/ns | 37.4% | ss | extracted core, signoff run of cd7c3cc | met |
-| 20 to 80% fall slew into 20 pF after calibration, slowest and fastest edge | 0.5 to 1.2 V/ns | 0.8195 V/ns | 31.7% | ss | extracted core, signoff run of cd7c3cc | met |
-| input-to-pad delay, 50% to 50%, worst rising and falling edge | at most 7 ns | 6.694 ns | 4.4% | ss | extracted core, signoff run of cd7c3cc | met |
-| largest gate-source, gate-drain, gate-bulk or drain-source voltage of any transistor during calibration and PRBS7 | at most 2.2 V | 2.185 V | 0.7% | ff | extracted core, signoff run of cd7c3cc | met |
-| largest terminal voltage of any transistor through power-up with 10 us ramps in both supply orders, pad at high impedance | at most 2.2 V | 2.196 V | 0.2% | ff vddio_first=1 | extracted core, signoff run of cd7c3cc | met |
-| analog idle current from VDD and VDDIO together, detectors off, pad held high and held low | at most 6 uA | 5.602 uA | 6.6% | ff temp=70 | extracted core, signoff run of cd7c3cc | met |
-| reset release to codes latched and detectors off, controller in d_cosim | at most 2 us | 1.41 us | 29.5% | tt | extracted core, signoff run of cd7c3cc | met |
-| average power from VDD and VDDIO, 25 MHz square wave into 20 pF | at most 12 mW | 9.184 mW | 23.5% | tt | extracted core, signoff run of cd7c3cc | met |
-| model rise slew against the transistor core, same code | at most 15 % | 2.191 % | 85.4% | tt | model, signoff run of cd7c3cc | met |
-| model fall slew against the transistor core, same code | at most 15 % | 0.4008 % | 97.3% | tt | model, signoff run of cd7c3cc | met |
-| VDDIO at which the class changes from low to nominal, under mismatch | 3 to 3.3 V | 3.173 V | 3.8% | tt sample 4 | schematic, signoff run of cd7c3cc | met |
-| VDDIO at which the class changes from nominal to high, under mismatch | 3.3 to 3.6 V | 3.486 V | 3.2% | tt sample 3 | schematic, signoff run of cd7c3cc | met |
-| failed checks in the controller's self-checking testbench around the model | at most 0 | 0  | 0 | tt | RTL in Icarus, signoff run of cd7c3cc | met |
-| controller outputs still unknown after reset | at most 0 | 0  | 0 | tt | RTL in Icarus, signoff run of cd7c3cc | met |
-| violations of the routed controller | at most 0 | 0  | 0 | tt | routed controller, signoff run of cd7c3cc | met |
-| worst setup slack of the routed controller, slow and fast corners | at least 0 ns | 0.2732 ns | 0.273 | tt | routed controller, signoff run of cd7c3cc | met |
-| worst hold slack of the routed controller, slow and fast corners | at least 0 ns | 0.2041 ns | 0.204 | tt | routed controller, signoff run of cd7c3cc | met |
-| rise slew within 0.6 to 1.0 V/ns at every corner (stretch) | 0.6 to 1 V/ns | 0.6967 V/ns | 16.1% | fs | extracted core, signoff run of cd7c3cc | met |
-| fall slew within 0.6 to 1.0 V/ns at every corner (stretch) | 0.6 to 1 V/ns | 0.7017 V/ns | 17.0% | tt | extracted core, signoff run of cd7c3cc | met |
-| model Monte Carlo: slew spread with compensation over the spread without (stretch) | at most 0.5 | 0.7576  | -51.5% | tt | model, signoff run of cd7c3cc | missed, gates nothing |
-| detector string settling to 1 mV from taps at 0 V, which sets the minimum reset low time of 40 ms | at most 40000 us | 3.503e+04 us | 12.4% | sf temp=0 vddio=3.0 | schematic, signoff run of cd7c3cc | met |
-| VDDIO class after the first strobe and VDD class after the second, read by the comparators against the classes of the corner's supplies, in the driver bench | at most 0 | 0  | 0 | tt | extracted core, signoff run of cd7c3cc | met |
-| largest terminal voltage in the driver core, code 2, on edges that follow a pad held 20 us low and 20 us high, with five pull-down units off | at most 2.2 V | 2.198 V | 0.1% | ff | extracted core, signoff run of cd7c3cc | met |
-| change of the idle current between two windows 12 us apart after the taps have settled, pad high and pad low | at most 2 % | 0.136 % | 93.2% | ff temp=70 | extracted core, signoff run of cd7c3cc | met |
-| largest settled gate-source voltage of the pull-up switches, level shifter PG low, under mismatch | at most 2.2 V | 2.03 V | 7.7% | ff sample 3 | extracted core, signoff run of cd7c3cc | met |
-| largest terminal voltage in the driver core on core_stress, VDDIO 3.6 V | at most 2.2 V | 2.34 V | -6.4% | ss vddio=3.6 | extracted core, signoff run of cd7c3cc | open, listed in signoff/pending |
-| VDD at which the VDD class changes from low to nominal, under mismatch | 1.62 to 1.8 V | 1.751 V | 2.7% | tt sample 10 | schematic, signoff run of cd7c3cc | met |
-| VDD at which the VDD class changes from nominal to high, under mismatch | 1.8 to 1.98 V | 1.845 V | 2.5% | tt sample 13 | schematic, signoff run of cd7c3cc | met |
-| input offset of the comparator on the low boundary, sigma under mismatch | at most 10 mV | 4.805 mV | 52.0% | ss, sigma of 16 samples | schematic, signoff run of cd7c3cc | met |
-| input offset of the comparator on the high boundary, sigma under mismatch | at most 10 mV | 5.687 mV | 43.1% | ss, sigma of 16 samples | schematic, signoff run of cd7c3cc | met |
-| ring_n cycles in the 1 us window, at both VDD ends and both temperature ends | 60 to 200 | 176.2  | 11.9% | ff temp=0 vdd=1.98 | schematic, signoff run of cd7c3cc | met |
-| ring_p cycles in the 1 us window, at both VDD ends and both temperature ends | 60 to 200 | 180.7  | 9.6% | ff temp=0 vdd=1.98 | schematic, signoff run of cd7c3cc | met |
-| largest terminal voltage in both rings, running, stopping and stopped | at most 2.2 V | 2.098 V | 4.6% | ff | schematic, signoff run of cd7c3cc | met |
-| largest terminal voltage in the comparators, their input switches and the VDD divider through both compares | at most 2.2 V | 2.125 V | 3.4% | ff | schematic, signoff run of cd7c3cc | met |
-| largest terminal voltage in the detector string and comparators through both enable edges | at most 2.2 V | 2.153 V | 2.1% | ff | schematic, signoff run of cd7c3cc | met |
+| PRBS7 bit errors at the pad after calibration | at most 0 bits | 0 bits | 0 bits | tt | extracted core, signoff run of d790a24 | met |
+| PRBS7 bit errors at the pad after calibration, every corner | at most 0 bits | 0 bits | 0 bits | tt | extracted core, signoff run of d790a24 | met |
+| 20 to 80% rise slew into 20 pF after calibration, slowest and fastest edge | 0.5 to 1.2 V/ns | 0.6644 V/ns | 32.9% | ss | extracted core, signoff run of d790a24 | met |
+| 20 to 80% fall slew into 20 pF after calibration, slowest and fastest edge | 0.5 to 1.2 V/ns | 0.8438 V/ns | 29.7% | tt | extracted core, signoff run of d790a24 | met |
+| input-to-pad delay, 50% to 50%, worst rising and falling edge | at most 7 ns | 5.674 ns | 18.9% | ss | extracted core, signoff run of d790a24 | met |
+| largest gate-source, gate-drain, gate-bulk or drain-source voltage of any transistor during calibration and PRBS7 | at most 2.2 V | 2.17 V | 1.4% | ff | extracted core, signoff run of d790a24 | met |
+| largest terminal voltage of any transistor through power-up with 10 us ramps in both supply orders, pad at high impedance | at most 2.2 V | 2.378 V | -8.1% | ff vddio_first=1 | extracted core, signoff run of d790a24 | open, listed in signoff/pending |
+| analog idle current from VDD and VDDIO together, detectors off, pad held high and held low | at most 6 uA | 5.188 uA | 13.5% | ff temp=70 | extracted core, signoff run of d790a24 | met |
+| reset release to codes latched and detectors off, controller in d_cosim | at most 2 us | 1.41 us | 29.5% | tt | extracted core, signoff run of d790a24 | met |
+| average power from VDD and VDDIO, 25 MHz square wave into 20 pF | at most 12 mW | 9.233 mW | 23.1% | tt | extracted core, signoff run of d790a24 | met |
+| model rise slew against the transistor core, same code | at most 15 % | 8.515 % | 43.2% | tt | model, signoff run of d790a24 | met |
+| model fall slew against the transistor core, same code | at most 15 % | 3.488 % | 76.7% | tt | model, signoff run of d790a24 | met |
+| VDDIO at which the class changes from low to nominal, under mismatch | 3 to 3.3 V | 3.099 V | 3.3% | tt sample 10 | schematic, signoff run of d790a24 | met |
+| VDDIO at which the class changes from nominal to high, under mismatch | 3.3 to 3.6 V | 3.393 V | 2.8% | tt sample 10 | schematic, signoff run of d790a24 | met |
+| failed checks in the controller's self-checking testbench around the model | at most 0 | 0  | 0 | no corner | RTL in Icarus, signoff run of d790a24 | met |
+| controller outputs still unknown after reset | at most 0 | 0  | 0 | no corner | RTL in Icarus, signoff run of d790a24 | met |
+| violations of the routed controller | at most 0 | 0  | 0 | no corner | routed controller, signoff run of d790a24 | met |
+| worst setup slack of the routed controller, slow and fast corners | at least 0 ns | 0.105 ns | 0.105 ns | no corner | routed controller, signoff run of d790a24 | met |
+| worst hold slack of the routed controller, slow and fast corners | at least 0 ns | 0.2056 ns | 0.206 ns | no corner | routed controller, signoff run of d790a24 | met |
+| rise slew within 0.6 to 1.0 V/ns at every corner (stretch) | 0.6 to 1 V/ns | 0.6644 V/ns | 10.7% | ss | extracted core, signoff run of d790a24 | met |
+| fall slew within 0.6 to 1.0 V/ns at every corner (stretch) | 0.6 to 1 V/ns | 0.8438 V/ns | 15.6% | tt | extracted core, signoff run of d790a24 | met |
+| model Monte Carlo: slew spread with compensation over the spread without (stretch) | at most 0.5 | 0.4456  | 10.9% | tt | model, make mc on d790a24 | met |
+| input-to-pad delay, 50% to 50%, worst edge, VDD 1.62 V, VDDIO 3.6 V, 70 C | at most 7 ns | 6.3 ns | 10.0% | ss temp=70 vdd=1.62 vddio=3.6 | extracted core, signoff run of d790a24 | met |
+| input-to-pad delay, 50% to 50%, worst edge, VDD 1.62 V, VDDIO 3.6 V, 0 C | at most 7 ns | 5.982 ns | 14.5% | ss temp=0 vdd=1.62 vddio=3.6 | extracted core, signoff run of d790a24 | met |
+| input-to-pad delay, 50% to 50%, worst edge, VDD 1.62 V, VDDIO 3.0 V, 70 C | at most 7 ns | 5.97 ns | 14.7% | ss temp=70 vdd=1.62 vddio=3.0 | extracted core, signoff run of d790a24 | met |
+| detector string settling to 1 mV from taps at 0 V, which sets the minimum reset low time of 40 ms | at most 40000 us | 3.651e+04 us | 8.7% | sf temp=0 vddio=3.0 | schematic, signoff run of d790a24 | met |
+| VDDIO class after the first strobe and VDD class after the second, read by the comparators against the classes of the corner's supplies, in the driver bench | at most 0 | 0  | 0 | tt | extracted core, signoff run of d790a24 | met |
+| largest terminal voltage in the driver core, code 2, on edges that follow a pad held 20 us low and 20 us high, with five pull-down units off | at most 2.2 V | 2.177 V | 1.0% | ff | extracted core, signoff run of d790a24 | met |
+| change of the idle current between two windows 12 us apart after the taps have settled, pad high and pad low | at most 2 % | 0.1736 % | 91.3% | ff temp=70 | extracted core, signoff run of d790a24 | met |
+| largest settled gate-source voltage of the pull-up switches, level shifter PG low, under mismatch | at most 2.2 V | 1.956 V | 11.1% | ff sample 12 | extracted core, signoff run of d790a24 | met |
+| largest terminal voltage in the driver core on core_stress, VDDIO 3.6 V | at most 2.2 V | 2.19 V | 0.4% | sf vddio=3.6 | extracted core, signoff run of d790a24 | met |
+| VDD at which the VDD class changes from low to nominal, under mismatch | 1.62 to 1.8 V | 1.746 V | 3.0% | tt sample 2 | schematic, signoff run of d790a24 | met |
+| VDD at which the VDD class changes from nominal to high, under mismatch | 1.8 to 1.98 V | 1.849 V | 2.7% | tt sample 10 | schematic, signoff run of d790a24 | met |
+| input offset of the comparator on the low boundary, sigma under mismatch | at most 10 mV | 4.805 mV | 52.0% | ss, sigma of 16 samples | schematic, signoff run of d790a24 | met |
+| input offset of the comparator on the high boundary, sigma under mismatch | at most 10 mV | 5.687 mV | 43.1% | ss, sigma of 16 samples | schematic, signoff run of d790a24 | met |
+| ring_n cycles in the 1 us window, at both VDD ends and both temperature ends | 60 to 200 | 176.2  | 11.9% | ff temp=0 vdd=1.98 | schematic, signoff run of d790a24 | met |
+| ring_p cycles in the 1 us window, at both VDD ends and both temperature ends | 60 to 200 | 180.7  | 9.6% | ff temp=0 vdd=1.98 | schematic, signoff run of d790a24 | met |
+| largest terminal voltage in both rings, running, stopping and stopped | at most 2.2 V | 2.098 V | 4.6% | ff | schematic, signoff run of d790a24 | met |
+| largest terminal voltage in the comparators, their input switches and the VDD divider through both compares | at most 2.2 V | 2.114 V | 3.9% | ff | schematic, signoff run of d790a24 | met |
+| largest terminal voltage in the detector string and comparators through both enable edges | at most 2.2 V | 2.102 V | 4.4% | ff | schematic, signoff run of d790a24 | met |
+| VDDIO less VPS with VREF 1% high and 1% low, between the latch floor and the clamp's static limit | 1.3 to 2.09 V | 2.053 V | 1.8% | sf temp=0 vddio=3.6 | schematic, signoff run of d790a24 | met |
+| VDDIO less VPS with VREF 1% high and 1% low at the pull-up's weakest case | at least 1.95 V | 2.025 V | 3.9% | sf temp=0 vddio=3.0 | schematic, signoff run of d790a24 | met |
+| VDDIO less VPS with VREF 1% high and 1% low under mismatch | at most 2.09 V | 2.063 V | 1.3% | sf temp=0 vddio=3.6 sample 8 | schematic, signoff run of d790a24 | met |
+| VDDIO less VPS at nominal VREF, sigma under mismatch of the amplifier, the diode and the resistors | at most 10 mV | 6.5 mV | 35.0% | sf temp=0 vddio=3.6, sigma of 16 samples | schematic, signoff run of d790a24 | met |
+| current of pbias from VDD and VDDIO together, leakage counted | at most 0.3 uA | 0.1748 uA | 41.7% | ff temp=70 | schematic, signoff run of d790a24 | met |
+| phase margin of the pbias amplifier loop, broken at the sink gate | at least 45 deg | 76.5 deg | 70.0% | ff | schematic, signoff run of d790a24 | met |
+| time from the end of 10 us ramps of VDD, VDDIO and VREF until VDDIO less VPS stays within 1.3 to 2.12 V | at most 10 us | 0 us | 100.0% | tt temp=0 vddio=3.0 | schematic, signoff run of d790a24 | met |
+| VDDIO less VPS with VDDIO alone for 1 ms, then without VREF for 1 ms, in both orders of supply | 1.3 to 2.12 V | 2.034 V | 4.1% | sf temp=0 vddio=3.6 | schematic, signoff run of d790a24 | met |
+| largest terminal voltage in pbias through the same power-up sequences | at most 2.2 V | 2.077 V | 5.6% | ff temp=70 vddio=3.6 | schematic, signoff run of d790a24 | met |
+| VDDIO less VPS in the driver core, settled, between the latch floor and the clamp's static limit | 1.3 to 2.09 V | 2.04 V | 2.4% | sf temp=0 vddio=3.6 | extracted core, signoff run of d790a24 | met |
+| largest terminal voltage in the driver core on core_stress at both ends of the VPS window, VDDIO 3.0 and 3.6 V | at most 2.2 V | 2.223 V | -1.0% | sf temp=70 vddio=3.6 | extracted core, signoff run of d790a24 | open, listed in signoff/pending |
+| VDDIO less VPS in the whole driver while VDDIO is up, through both supply orders with each one-supply state held 1 ms | 1.3 to 2.12 V | 2.071 V | 2.3% | ff vddio_first=1 | extracted core, signoff run of d790a24 | met |
+| largest terminal voltage through power-up with VDDIO first, then VDD, with VREF away for 1 ms after both supplies | at most 2.2 V | 2.378 V | -8.1% | ff vddio_first=1 vref_absent=1 | extracted core, signoff run of d790a24 | open, listed in signoff/pending |
+| VDDIO less VPS in the whole driver through the same sequence without VREF | 1.3 to 2.12 V | 2.071 V | 2.3% | ff vddio_first=1 vref_absent=1 | extracted core, signoff run of d790a24 | met |
 
 ### Drawn core alone
 
 | Row | Limit | Worst | Margin | Where | From | Status |
 |---|---|---|---|---|---|---|
-| 20 to 80% rise slew into 20 pF at the corner's calibrated codes, extracted core | 0.5 to 1.2 V/ns | 0.7466 V/ns | 37.8% | ss | extracted core, signoff run of cd7c3cc | met |
-| 20 to 80% fall slew into 20 pF at the corner's calibrated codes, extracted core | 0.5 to 1.2 V/ns | 0.8171 V/ns | 31.9% | ss | extracted core, signoff run of cd7c3cc | met |
+| 20 to 80% rise slew into 20 pF at the corner's calibrated codes, extracted core | 0.5 to 1.2 V/ns | 0.66 V/ns | 32.0% | ss | extracted core, signoff run of d790a24 | met |
+| 20 to 80% fall slew into 20 pF at the corner's calibrated codes, extracted core | 0.5 to 1.2 V/ns | 0.8401 V/ns | 30.0% | tt | extracted core, signoff run of d790a24 | met |
 
 ## Slew at the corners
 
@@ -79,11 +96,11 @@ Every row below is judged by signoff. The column From says whether a figure come
 
 | Corner | NCODE | PCODE | Rise slew (V/ns) | Fall slew (V/ns) | Delay (ns) |
 |---|---|---|---|---|---|
-| tt | 4 | 5 | 0.699 to 0.700 | 0.702 to 0.702 | 5.97 |
-| ss | 6 | 7 | 0.750 to 0.751 | 0.819 to 0.820 | 6.69 |
-| ff | 3 | 4 | 0.745 to 0.747 | 0.772 to 0.772 | 5.24 |
-| sf | 4 | 6 | 0.741 to 0.742 | 0.756 to 0.757 | 5.71 |
-| fs | 5 | 5 | 0.697 to 0.699 | 0.810 to 0.810 | 6.14 |
+| tt | 5 | 6 | 0.702 to 0.703 | 0.843 to 0.844 | 4.79 |
+| ss | 6 | 7 | 0.664 to 0.667 | 0.781 to 0.782 | 5.67 |
+| ff | 3 | 5 | 0.755 to 0.758 | 0.750 to 0.750 | 4.61 |
+| sf | 4 | 7 | 0.682 to 0.683 | 0.729 to 0.730 | 5.03 |
+| fs | 5 | 5 | 0.679 to 0.681 | 0.779 to 0.780 | 5.05 |
 
 ## Monte Carlo
 
@@ -91,29 +108,40 @@ The model was run over 200 samples of process, VDD, VDDIO and temperature (seed 
 
 | Case | Rise slew (V/ns) | Fall slew (V/ns) | Spread (5 to 95% range over median) |
 |---|---|---|---|
-| compensated | 0.54 to 0.90 | 0.58 to 0.93 | 0.33 |
-| fixed code | 0.35 to 0.68 | 0.53 to 0.96 | 0.43 |
+| compensated | 0.54 to 0.79 | 0.67 to 0.98 | 0.25 |
+| fixed code | 0.28 to 0.55 | 0.52 to 0.95 | 0.57 |
 
-The spread ratio, compensated over fixed, is 0.76 (stretch row mc_spread_ratio, at most 0.5). Figures from the model (make mc).
+The spread ratio, compensated over fixed, is 0.45 (stretch row mc_spread_ratio, at most 0.5). Figures from the model (make mc).
 
 ![slew with and without compensation, model](mc.png)
 
 ## Crossings and mismatch
 
-The crossings of the specification's ranges beyond the five corners are recorded in doc/crossings.rst (`make crossings`, schematic). Mismatch rows (comparator offset, VDDIO and VDD class boundaries, PG low level) run 16 fixed-seed samples in the signoff run and appear in the table above.
+The crossings of the specification's ranges beyond the five corners are recorded in doc/crossings.rst, which opens as follows. Generated by ``make crossings`` (benches/crossings.py). The driver bench and core_stress run the extracted driver core (core_stress, driver); every other figure is from the schematic. Each case runs the driver bench and the shortest bench of each block at one crossing of the specification's ranges that the five corners do not reach. The verdict applies each row of the configuration whose bench printed the figure, stretch rows included. make crossings on commit 780a3c0; the schematic block runs (det_ring, det_stress, det_class) were taken with ``--keep`` from runs of the same cells under commit 20b5b6c.
+
+That record is of an earlier circuit and does not hold for this one until `make crossings` is rerun (signoff/pending, crossings_incomplete). On this circuit the rows delay_low_vdd_hot, delay_low_vdd_cold, delay_low_supplies_hot of the table above run the driver bench at crossings.
+
+Mismatch rows (comparator offset, VDDIO and VDD class boundaries, PG low level) run 16 fixed-seed samples in the signoff run and appear in the table above.
 
 ## Open items
 
 What is not met or not built stands in signoff/pending, a row each, with its figure and reason:
 
-- `jarrah:spec:stress_settled_io_high`: 2.340 V at ss, VDDIO 3.6 V (core_stress, extracted core, whole signoff run of commit e6915c8, whose level shifter changes were taken out again): gate-drain of the output clamp XM16 and the latch cascodes at ss and sf, because the level shifter's VPS drop rises with VDDIO (2.37 V at sf, 0 C, 3.6 V); the output cascode XM8 reaches 2.31 to 2.35 V at the first rise after a settled low pad (schematic). Recorded attempts: the four VPS string changes of doc/failures/core_pullup_range.md, a clamp bias of two diodes over a resistive load (doc/failures/stress_io_high_clamp_bias.md, rise delay +0.6 ns at 3.0 V), and eight output-cascode well and sizing changes (doc/failures/stress_io_high_cascode_well.md, idle or slew lost); a fix needs a voltage reference for VPS or a drive for the cascode wells
-- `break_before_make`: the falling-edge gate margin at code 7 (make margins, doc/margins.rst, runs made before commit 7382189) is -0.57 to +0.19 ns on the schematic, negative at 29 of 40 corners, with at most 0.26 pC of overlap charge an edge (fs, 70 C), and -0.125 to +0.90 ns on the extracted core, negative at sf and fs with VDD 1.98 V and VDDIO 3.0 V; the rising-edge margin is 0.37 ns or more on the schematic and 0.66 ns or more extracted; the release sense trips on the replica's lvt threshold, which at fast PMOS lies under the 0.35 V of drive that the margin is taken at
-- `ground_bounce`: VSS current rises at 64 to 83 mA/ns and VDDIO at 20 to 37 mA/ns over 100 ps on the extracted core at the calibrated codes (driver bench at the five corners, run made before commit 7382189), and at 146 to 446 mA/ns on VSS at code 7 (core_slew, schematic, doc/margins.rst), against the kit GPIO's 20 mA/ns on the same load; the NG pull-ups were widened for the drawn NG lines to meet the delay row
-- `reset_low_time`: each comparator input still carries 2 pF in all, which sets the 40 ms minimum reset low time (DR21); the isolation switches hold the kick on a tap to 0.7 to 1.5 mV (det_class, schematic), so the port capacitors could shrink against the 5 mV kick budget
-- `slew_window`: the code table keeps 20 of 840 modelled edge cases outside 0.6 to 1.0 V/ns (0.59 to 1.02 V/ns; benches/code_table.py), all inside 0.5 to 1.2 V/ns: the unit pull-up current rises with temperature while both ring counts fall, and the nominal VDDIO class spans a quarter of the unit current
-- `detector_aim`: det_stress gives 2.153 V at ff and 2.162 V at ff, 1.62 V, 70 C (schematic), under 2.2 V but over the 2.15 V aim (doc/failures/det_shifter_foot_rest.md)
-- `crossings_stress`: at the crossings with VDDIO 3.41 V or above the extracted core misses the 2.2 V stress limit (doc/crossings_sense_revision.md, runs of commit 189b966): core_stress 2.22 to 2.41 V at 11 of 26 crossings (XM16 of a level shifter with slow PMOS, its output foot XM18, latch cascodes XM2 and XM6 and sense cascode XM54 at fs and at ff, 70 C), driver bench 2.26 to 2.31 V at three of six; only core_stress at VDDIO 3.6 V has a row (stress_settled_io_high); every crossing at VDDIO 3.0 to 3.18 V holds, and slew, delay and bit errors hold at all six driver crossings; det_ring, det_stress and det_class were not rerun since doc/crossings.rst
-- `crossings_incomplete`: 54 of 140 crossing runs did not complete in the last make crossings (every det_ring case, and the driver bench at the fast class-boundary and passive cases); they are listed in doc/crossings.rst; the passive crossings were not rerun for this revision either
+- `jarrah:spec:stress_powerup`: 2.378 V at ff with VDDIO first (whole signoff run of commit d790a24, extracted core): level_shifter XM18 of xshifter2 at 20.5 us, while VDDIO is up alone, because OUT rising to VDDIO with VDD absent lifts out_foot through the output cascode and the diode XM59 above the keeper XM14's level; the figure moves with the order of the extracted capacitors in the netlist, 2.342 to 2.378 V over five orders of the same core and 2.356 to 2.367 V over three orders of the core of commit 26acc3d; met before the edge-kick shifter (2.196 V, commit cd7c3cc), so a regression of that revision
+- `jarrah:spec:stress_powerup_no_reference`: 2.378 V at ff with VDDIO first and VREF away for 1 ms (same run and cause as stress_powerup)
+- `jarrah:spec:stress_window`: 2.223 V at sf, 70 C, VDDIO 3.6 V, VDD 1.8 V, and 2.222 V at 0 C (core_stress, extracted core, whole signoff run of commit d790a24): output_stage XM8 and XM14 drain-source at the first rise after a settled low pad; the 210 Ohm drain resistors took it from 2.348 V, and a soft start and a well drive were tried (doc/failures/stress_first_rise_soft_start.md); the shifter's own devices stay under 2.2 V there
+- `jarrah:faults:output_weight_swap`: not caught in the whole signoff run of commit d790a24: the typical corner calibrates to pcode 6, which switches six units with or without the fault, so model_slew_rise cannot move (doc/model.rst, Planted fault)
+- `mc_bench`: tool: a command bench gets the models of its own corner only, so the Monte Carlo, which draws its process from the fits of all five corners, can't run inside one signoff bench, and reading the fits of make mc-fits would share results between benches; make mc N=200 is the record of the stretch row mc_spread_ratio (0.45 in make mc after the whole signoff run of commit d790a24), and signoff prints that row as not measured
+- `crossings_incomplete`: doc/crossings.rst is the record of commit 780a3c0, an earlier circuit; make crossings was rerun on the pbias revision but stopped before all 168 runs had ended, and not at all on commit a466bc7; of the current circuit only the rows delay_low_vdd_hot, delay_low_vdd_cold and delay_low_supplies_hot run the driver bench at crossings; before commit 2ef204b the driver bench at fs, 1.62 V, 3.6 V, 70 C gave 2.292 V on output_stage XM13 (an off unit's switch), extracted
+- `delay_margin`: the worst delay is 6.30 ns, falling edge at ss, VDD 1.62 V, VDDIO 3.6 V, 70 C, and 6.29 ns at tt there (driver bench, extracted core, whole signoff run of commit d790a24), under the 7 ns limit but over the 6.0 ns aim; the pull-down waits about 3.2 ns for the pull-up's release at VDD 1.62 V, and the pad then takes 3.1 ns to fall 1.8 V at 0.72 V/ns with ncode 6, which follows ring_n and the VDD class but not VDDIO
+- `break_before_make`: the release sense orders the falling edge on the extracted core (gate margin at code 7 of 0.22 ns at ff and 0.80 ns at ss, 1.62 V, 3.6 V, 70 C, core alone with DIN through a buf_2) but not on the schematic, where it trips 0.06 ns before the pull-up is off at ff and 0.05 ns at fs (core_slew, code 7; +0.03 ns at ss); make margins was not rerun on this revision
+- `stress_enable_slow_cold`: the driver bench at ss, VDD 1.62 V, VDDIO 3.6 V, 0 C, run by the row delay_low_vdd_cold, gives 2.219 V drain-source on output_stage XM31, a pull-up switch of segment 2, 6 ns after the output enable (whole signoff run of commit d790a24, extracted core; 2.219 V on the core before commit a466bc7 too); the stress row runs the driver bench at the five corners only, so this crossing is not judged by a row; it is of the family of stress_window
+- `ground_bounce`: VSS current rises at 71 to 94 mA/ns and VDDIO at 18 to 40 mA/ns over 100 ps on the extracted core at the calibrated codes (driver bench at the five corners, whole signoff run of commit d790a24), against the kit GPIO's 20 mA/ns on the same load; the pull-up's own rate at code 7 is about 46 mA/ns (core_slew, schematic) and the drain resistors did not change it
+- `reset_low_time`: each comparator input still carries 2 pF in all, which sets the 40 ms minimum reset low time (DR21); det_settle gives 36.5 ms at sf, 0 C, 3.0 V with the detector's tap pull-downs (schematic)
+- `slew_window`: the code table keeps 12 of 840 modelled edge cases outside their windows (fall 0.668 to 1.029 V/ns against 0.7 to 1.0 V/ns, all at ff; make code-table on commit 72b342c), all inside 0.5 to 1.2 V/ns
+- `detector_aim`: det_powerup gives 2.163 V on vddio_detector XMTOPC at sf, 1.98 V, 3.6 V, 0 C with VDDIO first (schematic), under 2.2 V but over the 2.15 V aim
+- `idle_aim`: the idle bench gives 5.19 uA pad low and 4.67 uA pad high at ff, 70 C, top supplies (whole signoff run of commit d790a24, extracted core, pbias counted), under the 6 uA limit but over the 5.0 uA aim
+- `design_review_third`: doc/design_review.rst has a row for DR26 only; the rows of DR23 to DR25, DR27 and DR28 are not written yet, and their fixes and runs are in doc/pbias.rst, doc/failures and this file
 
 ## Layout
 

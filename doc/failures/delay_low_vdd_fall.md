@@ -63,7 +63,7 @@ Other figures, before and after, extracted core:
 | falling-edge gate margin at code 7, ff, core alone | 0.07 ns | 0.22 ns |
 | core_stress, ff (row stress_settled) | 2.162 V | 2.177 V |
 | core_stress, sf, 0 C, 3.6 V (row stress_window) | 2.222 V | 2.222 V |
-| powerup, ff, VDDIO first (row stress_powerup), over several orders of the netlist's capacitors | 2.356 to 2.367 V | 2.342 to 2.377 V |
+| powerup, ff, VDDIO first (row stress_powerup), over several orders of the netlist's capacitors | 2.356 to 2.367 V | 2.342 to 2.378 V |
 
 The power-up figure moves by up to 35 mV with nothing but the order of the extracted capacitors in the netlist, which Magic does not keep from one extraction to the next. Taken in the same order (the capacitors sorted by their nodes, ascending and descending), the change moves it by 2 and 9 mV.
 

@@ -40,7 +40,7 @@ The figures of record are in doc/datasheet.md, which `make datasheet` writes fro
 | input-to-pad delay (ns) | at most 7 | 4.80 | 5.67 | 4.61 | 5.03 | 5.05 |
 | codes (NCODE, PCODE) | | 5, 6 | 6, 7 | 3, 5 | 4, 7 | 5, 5 |
 
-In the same run the delay with VDD at 1.62 V is 6.30 ns at ss and 6.29 ns at tt with VDDIO 3.6 V and 70 C, 5.98 ns at ss, 3.6 V, 0 C and 5.97 ns at ss, 3.0 V, 70 C, each the falling edge (rows delay_low_vdd_hot, delay_low_vdd_cold and delay_low_supplies_hot). The largest terminal voltage is 2.17 V on the driver bench and 2.177 V on core_stress, both at ff, while core_stress at sf with VDDIO 3.6 V (2.223 V) and the power-up bench at ff with VDDIO first (2.378 V) miss the 2.2 V limit and stand in `signoff/pending`. Idle current at ff, 70 C and top supplies is 5.19 uA (limit 6 uA), average power at tt 9.23 mW (limit 12 mW), and calibration takes 1.41 us. The model's slews are within 8.5% (rise) and 3.5% (fall) of the extracted core at tt. The controller's testbench and reset test report no failure and no unknown output, and the routed controller has no violation, with 0.105 ns setup and 0.206 ns hold slack as its worst. `make mc N=200`, run after the signoff run, gives a spread ratio of 0.45 against the stretch row's 0.5 (model). doc/crossings.rst runs the driver bench and core_stress on the extracted core, and the detector benches on schematics, at 28 crossings of the ranges. It is the record of an earlier circuit (runs of commit 780a3c0) and does not hold for this one until a crossings run of the current circuit replaces it; of this circuit, only the delay rows above run the driver bench at crossings, and at ss, 1.62 V, 3.6 V, 0 C that run puts 2.219 V on a pull-up switch after the output enable (`signoff/pending`). doc/margins.rst gives the break-before-make margins at code 7 at the 40 ends of the ranges for an earlier circuit too (runs of commit 20b5b6c). Open items are in `signoff/pending`.
+In the same run the delay with VDD at 1.62 V is 6.30 ns at ss and 6.29 ns at tt with VDDIO 3.6 V and 70 C, 5.98 ns at ss, 3.6 V, 0 C and 5.97 ns at ss, 3.0 V, 70 C, each the falling edge (rows delay_low_vdd_hot, delay_low_vdd_cold and delay_low_supplies_hot). The largest terminal voltage is 2.17 V on the driver bench and 2.177 V on core_stress, both at ff, while core_stress at sf with VDDIO 3.6 V (2.223 V) and the power-up bench at ff with VDDIO first (2.378 V) miss the 2.2 V limit and stand in `signoff/pending`. Idle current at ff, 70 C and top supplies is 5.19 uA (limit 6 uA), average power at tt 9.23 mW (limit 12 mW), and calibration takes 1.41 us. The model's slews are within 8.5% (rise) and 3.5% (fall) of the extracted core at tt. The controller's testbench and reset test report no failure and no unknown output, and the routed controller has no violation, with 0.105 ns setup and 0.206 ns hold slack as its worst. `make mc N=200`, run after the signoff run, gives a spread ratio of 0.45 against the stretch row's 0.5 (model). doc/crossings.rst runs the driver bench and core_stress on the extracted core, and the detector benches on schematics, at 28 crossings of the ranges. It is the record of an earlier circuit (runs of commit 780a3c0) and does not hold for this one until a crossings run of the current circuit replaces it; of this circuit, only the delay rows above run the driver bench at crossings, and at ss, 1.62 V, 3.6 V, 0 C that run puts 2.219 V on a pull-up switch after the output enable. Driver-bench runs at fs, ff and sf with 1.62 V, 3.6 V, 70 C and at ss and tt with VDD 1.75 V (`signoff sim` on commit a466bc7, extracted core) give 5.50 to 5.93 ns, but at fs and ff the off pull-up units' switches reach 2.284 V and 2.256 V, as on the core before it (`signoff/pending`, stress_off_unit_up_mid). doc/margins.rst gives the break-before-make margins at code 7 at the 40 ends of the ranges for an earlier circuit too (runs of commit 20b5b6c). Open items are in `signoff/pending`.
 
 ## Operation
 

@@ -30,3 +30,7 @@ Each deck sets a ceiling that the edges never reach, and the solver's error cont
 | idle | KLU, 50 ns ceiling | 4.499 and 5.489 uA either way (ff, 70 C, run made before commit 6f3a3f8) | 6.4 min |
 
 det_ring and det_class keep their 10 ps ceilings, because their stress figure must resolve the rings' 30 ps spikes.
+
+## Driver bench time-out on a loaded machine
+
+With the shifter bias cell pbias in the core, a driver bench run takes about 14 minutes of CPU (ss, 1.62 V, 3.0 V, 70 C, core of commit 97b0735, ngspice's own count: 37,825 time points, 26% of them rejected, 840 s of analysis). About two thirds of it is the calibration, where the two rings set the step, and 74% of the analysis is device evaluation. With eight or more runs sharing the machine, runs at tt and ss on the core of commit 97b0735 and at ff on that of commit a466bc7 did not finish within the bench's 20 minutes (`signoff sim signoff/jarrah.toml driver`), so the bench now has 40. `.options bypass=1` cut the same run to 160 s, but the pad never switched, so the option is not used. The nine driver runs of the whole signoff run of commit d790a24 took 125 minutes between them, and that run took 55 minutes and 340 CPU-minutes in all on eight cores, over the 30 minutes and 150 CPU-minutes that CI aims at.
